@@ -1,0 +1,364 @@
+comparator: strongarm S-curve noise (erf fit in comparator_post.py), decision delay, input capacitance
+* Prints (comparator_post.py adds sigma_mv, offset_mv, the fit's quality and cpu_s_per_us):
+*   delay_ns       strobe rise (50 %) to the falling strongarm output (50 %) at +-0.5 LSB (4.6875 mV)
+*                  differential input, the slower sign: the decision (cmp_offset prints the whole chain's
+*                  strobe-to-cmp delay with the sr_latch and clock_buffer)
+*   cin_ff         input-pair gate capacitance seen by inp: the larger of the reset phase (AC at the reset
+*                  operating point, cin_reset_ff) and the integration phase (the input device's cgg at the
+*                  integration instant below, cin_int_ff)
+*   in_<dev>_pa    each strongarm device's channel-noise density (pA/rtHz) from .noise at its bias
+*   gamma_m1       the input device's density over 4kT*gm (the gm-based check of .noise)
+*   in_m1_fc_mhz   the input device's flicker corner; sigma_flicker_mv: the input pair's flicker noise
+*                  referred to the input over 62.5 kHz (one 32-conversion record) to 1 GHz, an estimate:
+*                  it is not injected
+*   offset_search_mv   the input (inp - inn) where the noiseless strongarm flips, by bisection
+*
+* The circuit is the strongarm alone, as the S-curve needs it: its strobe an ideal pulse with 50 ps
+* edges (about the clock_buffer's strobe edge, which cmp_offset prints), each output loaded by 2 fF,
+* the sr_latch's input (one minimum inverter's gates, which cmp_offset prints as clatch_ff). The clock
+* buffer and latch would triple the CPU time of the S-curve and take no part in the decision.
+*
+* Noise (design review R3): each device of the strongarm that conducts gets its channel noise as a
+* seeded trrandom current from drain to source: held steps of ts, sigma = sqrt(S / (2 ts)), S its
+* one-sided .noise density ("id", the kit's channel thermal noise) at the bias of its phase:
+*   integration phase (strobe high): tail, input pair, both latch pairs. Bias: the node voltages of the
+*     noiseless run at the instant the outputs' common mode has fallen to 0.9 vdd (the input pair at its
+*     integration current, the latch nfets conducting, the latch pfets turning on).
+*   reset phase (strobe low): the four reset pfets (triode, Vds = 0), which leave kT/C on their nodes.
+* Each source is gated by its phase (the strobe's level), so a device that is off injects nothing. The
+* latch nfets get their integration-phase density for the whole strobe-high time, which overstates
+* their noise early in the integration, when they are still off.
+* For .noise the strongarm's inner nodes xp, xn and tail (named .global here, so that the bench reaches
+* them) and its outputs are forced through 1 ohm to the sampled voltages (1e12 ohm otherwise). The
+* .noise output weighs the five forcing currents 1, 1, 3, 7, 7 (xp, xn, tail, outp, outn), so each device
+* has a known non-zero gain (the difference of its terminals' weights) and its own contribution is read
+* from ngspice's per-device noise vectors.
+* S-curve: seven inputs, flip point + (0, 3, -2, 1, -3, 2, -1) * dv in that order, one per strobe, nrep
+* strobes each. Its timing follows the corner: evaluation 2.5x the measured delay + 0.5 ns, reset 1 ns,
+* ts = delay / 25 (clamped to 20-80 ps), so the integration (about half the delay) spans 10 or more
+* noise steps; alterparam + reset apply them. The post checks that every strobe decided (its outputs
+* at least vdd/4 apart at the end of the evaluation).
+
+.global xp xn tail
+.options sparse
+* .noise needs the sparse solver (KLU breaks .noise).
+
+.param lsb = {2.4/256}
+.param dv = 0.5m
+.param nrep = 500
+* strobe timing: first the 20 MHz clock's (25 ns high), then the S-curve's, set by the control section
+.param tedge = 50p
+.param tev = {25n - tedge}
+.param trst = {25n - tedge}
+.param ts = 40p
+.param tsc = {tev + trst + 2*tedge}
+.param tch = {50p + tedge + trst/2}
+.param tsoff = 1.7p
+* tsoff: the noise steps fall 1.7 ps off the strobe and level edges, so no two breakpoints coincide.
+
+vddc vddc 0 {vdd}
+* parameters the control section reads
+vp_nrep p_nrep 0 {nrep}
+vp_tsc p_tsc 0 {tsc}
+vp_ts p_ts 0 {ts}
+btk p_tk 0 v = temper + 273.15
+
+* --- strobe: high from tsc-tev (+50 ps) to tsc (+50 ps) of each period; chold holds it high for .noise
+vsp sp 0 pulse(0 {vdd} {tsc-tev-tedge+50p} {tedge} {tedge} {tev} {tsc})
+vchold chold 0 dc 0
+bstrb strobe 0 v = max(v(sp), v(chold))
+
+* --- inputs: 0.9 V common mode, vdiff = dmode*fix + vos + sc*lev (volts, inp - inn)
+* fix: -0.5 LSB at the first strobe (25 ns), +0.5 LSB at the second (75 ns), -0.5 LSB at the third
+vcm cm 0 0.9
+vfix fix 0 pwl(0 {-lsb/2} 60n {-lsb/2} 60.1n {lsb/2} 110n {lsb/2} 110.1n {-lsb/2})
+vdmode dmode 0 dc 1
+vvos vos 0 dc 0
+vsc sc 0 dc 0
+vlev lev 0 pwl(0 {-1*dv} {tch} {-1*dv} {tch+10p} 0 {tsc+tch} 0 {tsc+tch+10p} {3*dv}
++ {2*tsc+tch} {3*dv} {2*tsc+tch+10p} {-2*dv} {3*tsc+tch} {-2*dv} {3*tsc+tch+10p} {1*dv}
++ {4*tsc+tch} {1*dv} {4*tsc+tch+10p} {-3*dv} {5*tsc+tch} {-3*dv} {5*tsc+tch+10p} {2*dv}
++ {6*tsc+tch} {2*dv} {6*tsc+tch+10p} {-1*dv} {7*tsc} {-1*dv}) r=0
+bvd vdiff 0 v = v(dmode)*v(fix) + v(vos) + v(sc)*v(lev)
+einp inp_e cm vdiff 0 0.5
+einn inn cm vdiff 0 -0.5
+vacp inp inp_e dc 0 ac 1
+
+xcmp inp inn strobe outp outn vddc 0 strongarm
+cl_p outp 0 2f
+cl_n outn 0 2f
+bocm ocm 0 v = (v(outp)+v(outn))/2
+
+* --- forcing network for the .noise bias (1e12 ohm: open in the transients)
+rf_xp xp f_xp 1e12
+vf_xp f_xp 0 dc 0
+rf_xn xn f_xn 1e12
+vf_xn f_xn 0 dc 0
+rf_tail tail f_tail 1e12
+vf_tail f_tail 0 dc 0
+rf_outp outp f_outp 1e12
+vf_outp f_outp 0 dc 0
+rf_outn outn f_outn 1e12
+vf_outn f_outn 0 dc 0
+bsense sense 0 v = v(xp,f_xp) + v(xn,f_xn) + 3*v(tail,f_tail) + 7*v(outp,f_outp) + 7*v(outn,f_outn)
+
+* --- noise injection: unit trrandom x sigma (vk_*, set by the control section) x phase gate
+bge ge 0 v = min(max(v(strobe)/v(vddc), 0), 1)
+vnz_mt nz_mt 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
+vnz_m1 nz_m1 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
+vnz_m2 nz_m2 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
+vnz_m3 nz_m3 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
+vnz_m4 nz_m4 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
+vnz_m5 nz_m5 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
+vnz_m6 nz_m6 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
+vnz_m7 nz_m7 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
+vnz_m8 nz_m8 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
+vnz_m9 nz_m9 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
+vnz_m10 nz_m10 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
+vk_mt k_mt 0 dc 0
+vk_m1 k_m1 0 dc 0
+vk_m2 k_m2 0 dc 0
+vk_m3 k_m3 0 dc 0
+vk_m4 k_m4 0 dc 0
+vk_m5 k_m5 0 dc 0
+vk_m6 k_m6 0 dc 0
+vk_m7 k_m7 0 dc 0
+vk_m8 k_m8 0 dc 0
+vk_m9 k_m9 0 dc 0
+vk_m10 k_m10 0 dc 0
+* integration-phase devices (drain, source)
+bn_mt tail 0 i = v(nz_mt)*v(k_mt)*v(ge)
+bn_m1 xp tail i = v(nz_m1)*v(k_m1)*v(ge)
+bn_m2 xn tail i = v(nz_m2)*v(k_m2)*v(ge)
+bn_m3 outp xp i = v(nz_m3)*v(k_m3)*v(ge)
+bn_m4 outn xn i = v(nz_m4)*v(k_m4)*v(ge)
+bn_m5 outp vddc i = v(nz_m5)*v(k_m5)*v(ge)
+bn_m6 outn vddc i = v(nz_m6)*v(k_m6)*v(ge)
+* reset-phase devices
+bn_m7 outp vddc i = v(nz_m7)*v(k_m7)*(1-v(ge))
+bn_m8 outn vddc i = v(nz_m8)*v(k_m8)*(1-v(ge))
+bn_m9 xp vddc i = v(nz_m9)*v(k_m9)*(1-v(ge))
+bn_m10 xn vddc i = v(nz_m10)*v(k_m10)*(1-v(ge))
+
+.control
+set noaskquit
+* Numbers that cross plots or the reset are kept as strings (set): a vector belongs to its plot.
+* ---------- reset-phase operating point and input capacitance
+op
+let v0 = v(vddc)
+set vddv = "$&v0"
+let v0 = v(p_tk)
+set tkv = "$&v0"
+let v0 = v(p_nrep)
+set nrepv = "$&v0"
+let v0 = @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[cgg]
+set cgg_reset = "$&v0"
+ac lin 1 10meg 10meg
+let v0 = abs(imag(i(vacp)))/(2*pi*1e7)
+set cin_reset = "$&v0"
+* ---------- noiseless run, strobes at 25, 75, 125 ns: delay, integration-instant bias, reset bias
+save v(strobe) v(ocm) v(outp) v(outn) v(xp) v(xn) v(tail)
++ @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[cgg]
+tran 10p 140n
+let vh = 0.5*$vddv
+let v90 = 0.9*$vddv
+* +0.5 LSB at the second strobe: outp falls; -0.5 LSB at the third: outn falls
+meas tran drise trig v(strobe) val=$&vh rise=1 td=70n targ v(outp) val=$&vh fall=1 td=70n
+meas tran dfall trig v(strobe) val=$&vh rise=1 td=120n targ v(outn) val=$&vh fall=1 td=120n
+let v0 = max(drise, dfall)
+set dv_s = "$&v0"
+let delay_ns = 1e9*v0
+echo "delay_ns = $&delay_ns"
+meas tran tint when v(ocm)=$&v90 fall=1 td=75n
+meas tran b_xp find v(xp) at=$&tint
+meas tran b_xn find v(xn) at=$&tint
+meas tran b_tail find v(tail) at=$&tint
+meas tran b_outp find v(outp) at=$&tint
+meas tran b_outn find v(outn) at=$&tint
+meas tran gm_m1 find @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] at=$&tint
+meas tran cgg_int find @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[cgg] at=$&tint
+meas tran r_xp find v(xp) at=70n
+set r_xps = "$&r_xp"
+meas tran r_xn find v(xn) at=70n
+set r_xns = "$&r_xn"
+meas tran r_tail find v(tail) at=70n
+set r_tails = "$&r_tail"
+meas tran r_outp find v(outp) at=70n
+set r_outps = "$&r_outp"
+meas tran r_outn find v(outn) at=70n
+set r_outns = "$&r_outn"
+set gm_m1s = "$&gm_m1"
+let cin_ff = 1e15*max($cin_reset, cgg_int)
+let cin_reset_ff = 1e15*$cin_reset
+let cgg_reset_ff = 1e15*$cgg_reset
+let cin_int_ff = 1e15*cgg_int
+echo "cin_ff = $&cin_ff"
+echo "cin_reset_ff = $&cin_reset_ff"
+echo "cgg_reset_ff = $&cgg_reset_ff"
+echo "cin_int_ff = $&cin_int_ff"
+* ---------- channel-noise densities at the integration-phase bias (strobe high, nodes forced)
+alter vdmode dc = 0
+alter vchold dc = $vddv
+alter vf_xp dc = $&b_xp
+alter vf_xn dc = $&b_xn
+alter vf_tail dc = $&b_tail
+alter vf_outp dc = $&b_outp
+alter vf_outn dc = $&b_outn
+alter rf_xp = 1
+alter rf_xn = 1
+alter rf_tail = 1
+alter rf_outp = 1
+alter rf_outn = 1
+* no save list from here: .noise then keeps every device's contribution
+delete all
+noise v(sense) vacp lin 1 1g 1g 1
+* density / (gain x 1 ohm); gains: tail 3, m1 m2 |1-3| = 2, m3 m4 |7-1| = 6, m5 m6 7
+let v0 = ("onoise.m.xcmp.xmt.msky130_fd_pr__nfet_01v8.id"/3)^2
+set s_mt = "$&v0"
+let v0 = ("onoise.m.xcmp.xm1.msky130_fd_pr__nfet_01v8.id"/2)^2
+set s_m1 = "$&v0"
+let v0 = ("onoise.m.xcmp.xm2.msky130_fd_pr__nfet_01v8.id"/2)^2
+set s_m2 = "$&v0"
+let v0 = ("onoise.m.xcmp.xm3.msky130_fd_pr__nfet_01v8.id"/6)^2
+set s_m3 = "$&v0"
+let v0 = ("onoise.m.xcmp.xm4.msky130_fd_pr__nfet_01v8.id"/6)^2
+set s_m4 = "$&v0"
+let v0 = ("onoise.m.xcmp.xm5.msky130_fd_pr__pfet_01v8.id"/7)^2
+set s_m5 = "$&v0"
+let v0 = ("onoise.m.xcmp.xm6.msky130_fd_pr__pfet_01v8.id"/7)^2
+set s_m6 = "$&v0"
+noise v(sense) vacp lin 1 1meg 1meg 1
+let v0 = ("onoise.m.xcmp.xm1.msky130_fd_pr__nfet_01v8.1overf"/2)^2
+set s_m1f1m = "$&v0"
+* ---------- reset-phase densities of the reset pfets (strobe low, nodes at their reset voltages)
+alter vchold dc = 0
+alter vf_xp dc = $r_xps
+alter vf_xn dc = $r_xns
+alter vf_tail dc = $r_tails
+alter vf_outp dc = $r_outps
+alter vf_outn dc = $r_outns
+noise v(sense) vacp lin 1 1g 1g 1
+* gains: m7 m8 7 (outp, outn to vdd), m9 m10 1 (xp, xn to vdd)
+let v0 = ("onoise.m.xcmp.xm7.msky130_fd_pr__pfet_01v8.id"/7)^2
+set s_m7 = "$&v0"
+let v0 = ("onoise.m.xcmp.xm8.msky130_fd_pr__pfet_01v8.id"/7)^2
+set s_m8 = "$&v0"
+let v0 = ("onoise.m.xcmp.xm9.msky130_fd_pr__pfet_01v8.id"/1)^2
+set s_m9 = "$&v0"
+let v0 = ("onoise.m.xcmp.xm10.msky130_fd_pr__pfet_01v8.id"/1)^2
+set s_m10 = "$&v0"
+let v0 = $s_m1/(4*1.380649e-23*$tkv*$gm_m1s)
+echo "gamma_m1 = $&v0"
+let v0 = $s_m1f1m/$s_m1
+echo "in_m1_fc_mhz = $&v0"
+* flicker of the pair at the input: 2 S_1/f(1 MHz) 1 MHz / gm^2 per unit of ln f, 62.5 kHz to 1 GHz
+let v0 = 1e3*sqrt(2*$s_m1f1m*1e6/($gm_m1s^2)*ln(1e9/62.5e3))
+echo "sigma_flicker_mv = $&v0"
+* ---------- the S-curve's timing from this corner's delay; alterparam + reset rebuild the circuit
+let v0 = 2.5*$dv_s + 0.5e-9
+set tevv = "$&v0"
+let v0 = min(max($dv_s/25, 20e-12), 80e-12)
+set tsv = "$&v0"
+alterparam tev = $tevv
+alterparam trst = 1n
+alterparam ts = $tsv
+reset
+op
+let v0 = v(p_tsc)
+set tscv = "$&v0"
+let v0 = 1e9*$tscv
+echo "scurve_tsc_ns = $&v0"
+let v0 = 1e12*$tsv
+echo "scurve_ts_ps = $&v0"
+let v0 = 1e12*sqrt($s_mt)
+echo "in_mt_pa = $&v0"
+let v0 = sqrt($s_mt/(2*$tsv))
+set sig_mt = "$&v0"
+let v0 = 1e12*sqrt($s_m1)
+echo "in_m1_pa = $&v0"
+let v0 = sqrt($s_m1/(2*$tsv))
+set sig_m1 = "$&v0"
+let v0 = 1e12*sqrt($s_m2)
+echo "in_m2_pa = $&v0"
+let v0 = sqrt($s_m2/(2*$tsv))
+set sig_m2 = "$&v0"
+let v0 = 1e12*sqrt($s_m3)
+echo "in_m3_pa = $&v0"
+let v0 = sqrt($s_m3/(2*$tsv))
+set sig_m3 = "$&v0"
+let v0 = 1e12*sqrt($s_m4)
+echo "in_m4_pa = $&v0"
+let v0 = sqrt($s_m4/(2*$tsv))
+set sig_m4 = "$&v0"
+let v0 = 1e12*sqrt($s_m5)
+echo "in_m5_pa = $&v0"
+let v0 = sqrt($s_m5/(2*$tsv))
+set sig_m5 = "$&v0"
+let v0 = 1e12*sqrt($s_m6)
+echo "in_m6_pa = $&v0"
+let v0 = sqrt($s_m6/(2*$tsv))
+set sig_m6 = "$&v0"
+let v0 = 1e12*sqrt($s_m7)
+echo "in_m7_pa = $&v0"
+let v0 = sqrt($s_m7/(2*$tsv))
+set sig_m7 = "$&v0"
+let v0 = 1e12*sqrt($s_m8)
+echo "in_m8_pa = $&v0"
+let v0 = sqrt($s_m8/(2*$tsv))
+set sig_m8 = "$&v0"
+let v0 = 1e12*sqrt($s_m9)
+echo "in_m9_pa = $&v0"
+let v0 = sqrt($s_m9/(2*$tsv))
+set sig_m9 = "$&v0"
+let v0 = 1e12*sqrt($s_m10)
+echo "in_m10_pa = $&v0"
+let v0 = sqrt($s_m10/(2*$tsv))
+set sig_m10 = "$&v0"
+* ---------- offset of the noiseless strongarm by bisection, one strobe a step
+alter vdmode dc = 0
+save v(outp) v(outn)
+set lo = -30e-3
+set hi = 30e-3
+repeat 16
+  let mid = ($lo + $hi)/2
+  set mids = "$&mid"
+  alter vvos dc = $mids
+  tran 20p $tscv
+  let dsg = v(outn) - v(outp)
+  let lastv = dsg[length(dsg)-1]
+  if lastv > 0
+    set hi = "$mids"
+  else
+    set lo = "$mids"
+  end
+  destroy $curplot
+end
+* (inp - inn) at the flip: outp falls (cmp = 1) above it
+let vflip = ($lo + $hi)/2
+set vflips = "$&vflip"
+let v0 = 1e3*vflip
+echo "offset_search_mv = $&v0"
+* ---------- the S-curve: noise on, seven levels around the flip point
+alter vvos dc = $vflips
+alter vsc dc = 1
+alter vk_mt dc = $sig_mt
+alter vk_m1 dc = $sig_m1
+alter vk_m2 dc = $sig_m2
+alter vk_m3 dc = $sig_m3
+alter vk_m4 dc = $sig_m4
+alter vk_m5 dc = $sig_m5
+alter vk_m6 dc = $sig_m6
+alter vk_m7 dc = $sig_m7
+alter vk_m8 dc = $sig_m8
+alter vk_m9 dc = $sig_m9
+alter vk_m10 dc = $sig_m10
+let v0 = (7*$nrepv + 1)*$tscv
+set tstop = "$&v0"
+delete all
+save v(lev) v(outp) v(outn) v(vos)
+tran $tscv $tstop 0 $tsv
+linearize v(lev) v(outp) v(outn) v(vos)
+wrdata comparator_scurve.txt v(lev) v(outp) v(outn) v(vos)
+rusage all
+.endc
+.end

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""S-curve fit for benches/comparator.spice: reads what the deck wrote in $SIGNOFF_DIR and prints
+
+    sigma_mv            input-referred noise sigma, from a probit (erf) maximum-likelihood fit of P(cmp = 1)
+    sigma_err_mv        its standard error (Fisher information of the fit)
+    offset_mv           the input (inp - inn) where P(cmp = 1) = 0.5, in the noisy run
+    fit_chi2_dof        Pearson chi-square of the counts against the fit, per degree of freedom
+    fit_max_dev_sigma   the largest distance of a level's count from the fit, in binomial sigmas
+    scurve_levels, scurve_strobes_per_level, undecided
+    cpu_s_per_us        ngspice's total analysis time over all simulated transient time
+
+The deck's file comparator_scurve.txt holds, for each strobe k (sampled 50 ps before the strobe
+falls): the input level (relative to the flip point), outp, outn and the flip point itself. A strobe
+is undecided when |outp - outn| < vdd/4 at that instant (past that the latch regenerates alone); there must be none, else the script exits
+non-zero, as it does when fewer than two levels lie strictly between P = 0 and P = 1.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+def phi(z):
+    return np.exp(-0.5 * z * z) / math.sqrt(2 * math.pi)
+
+
+def cdf(z):
+    return 0.5 * (1 + np.vectorize(math.erf)(z / math.sqrt(2)))
+
+
+def probit_fit(x, n, k):
+    """Maximum-likelihood P(x) = Phi(a + b x) by iteratively reweighted least squares; returns a, b, cov."""
+    a, b = 0.0, 1.0 / max(np.ptp(x) / 4, 1e-9)
+    for _ in range(100):
+        eta = a + b * x
+        p = np.clip(cdf(eta), 1e-12, 1 - 1e-12)
+        d = np.maximum(phi(eta), 1e-300)
+        w = n * d * d / (p * (1 - p))
+        z = eta + (k / n - p) / d
+        design = np.stack([np.ones_like(x), x], axis=1)
+        info = design.T @ (w[:, None] * design)
+        new = np.linalg.solve(info, design.T @ (w * z))
+        step = np.max(np.abs(new - (a, b)) / np.maximum(np.abs(new), 1e-30))
+        a, b = new
+        if step < 1e-10:
+            break
+    eta = a + b * x
+    p = np.clip(cdf(eta), 1e-12, 1 - 1e-12)
+    d = phi(eta)
+    w = n * d * d / (p * (1 - p))
+    design = np.stack([np.ones_like(x), x], axis=1)
+    cov = np.linalg.inv(design.T @ (w[:, None] * design))
+    return a, b, cov, p
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = np.loadtxt(folder / "comparator_scurve.txt")
+    # columns: time, lev, time, outp, time, outn, time, vos; row 0 is t = 0, before the first strobe
+    lev, outp, outn, vflip = data[1:, 1], data[1:, 3], data[1:, 5], data[1:, 7]
+    decided = np.abs(outp - outn) > vdd / 4
+    # outp falls when v(inp) > v(inn): that strobe gives cmp = 1
+    ones = outp < outn
+    undecided = int(np.sum(~decided))
+    x = np.round((lev + vflip) * 1e9) / 1e9
+    levels = np.unique(x)
+    n = np.array([np.sum(x == v) for v in levels], float)
+    k = np.array([np.sum(ones[x == v]) for v in levels], float)
+    print(f"scurve_levels = {len(levels)}")
+    print(f"scurve_strobes_per_level = {int(n.min())}")
+    print(f"undecided = {undecided}")
+    for v, kk, nn in zip(levels, k, n):
+        print(f"# level {v * 1e3:+.4f} mV: P(cmp=1) = {kk / nn:.4f} of {int(nn)}")
+    inside = np.sum((k > 0) & (k < n))
+    if undecided or inside < 2:
+        print(f"comparator_post: cannot fit: {undecided} undecided, "
+              f"{inside} levels strictly between 0 and 1", file=sys.stderr)
+        return 1
+    a, b, cov, p = probit_fit(levels, n, k)
+    sigma, offset = 1 / b, -a / b
+    sigma_err = math.sqrt(cov[1, 1]) / b ** 2
+    chi2 = float(np.sum((k - n * p) ** 2 / (n * p * (1 - p))))
+    dof = len(levels) - 2
+    worst = float(np.max(np.abs(k - n * p) / np.sqrt(n * p * (1 - p))))
+    print(f"sigma_mv = {sigma * 1e3:.4f}")
+    print(f"sigma_err_mv = {sigma_err * 1e3:.4f}")
+    print(f"offset_mv = {offset * 1e3:.4f}")
+    print(f"fit_chi2_dof = {chi2 / dof:.3f}")
+    print(f"fit_max_dev_sigma = {worst:.3f}")
+    # CPU: ngspice's own count (rusage) over the S-curve circuit's analyses, which the reset started
+    # afresh: 16 bisection strobes and the S-curve (if ngspice restarts the count at a reset; else
+    # the count also holds the first 140 ns run and the .noise runs, and the figure is high).
+    # Simulated time read from the record.
+    log = (folder / "run.log").read_text(errors="replace")
+    cpu = [float(v) for v in re.findall(r"Total analysis time \(seconds\) = (\S+)", log)]
+    tsc = float(np.median(np.diff(data[:, 0])))
+    simulated_us = (16 * tsc + data[-1, 0]) * 1e6
+    if not cpu:
+        print("comparator_post: no 'Total analysis time' in run.log (rusage all missing)", file=sys.stderr)
+        return 1
+    print(f"cpu_s = {cpu[-1]:.2f}")
+    print(f"cpu_s_per_us = {cpu[-1] / simulated_us:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+power: supply and reference power at 2 MS/s, logic as kit cells at transistor level (row power)
+* The specification's power row: typical corner, transistors, at most 250 uW at 2 MS/s, including the
+* reference's current and excluding the aggressor (none here). The SAR logic is the synthesised
+* netlist spice/sar_logic_cells.spice (sky130_fd_sc_hd cells, transistor level), so its own clock
+* and switching power are simulated, not estimated.
+* Four conversions across the range (centres of codes 20, 100, 160, 240); power averaged over them,
+* 200 .. 2200 ns. Supply current from the drop across each package pin's 0.1 Ohm.
+* Prints total_uw, vdda_uw, vddd_uw, vref_uw, the four codes, and cpu_s_per_us.
+.param vsup = {vdd}
+.param rip_amp = 0
+.param rip_on = 0
+.param sigma_on = 1
+.param t_slow = 1
+.include frame.spice
+.include ../spice/sar_logic_cells.spice
+xlogic clk rst_n cmp sample dacp_b7 dacp_b6 dacp_b5 dacp_b4 dacp_b3 dacp_b2 dacp_b1
++ dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vddd vss sar_logic_cells
+bcode code 0 v = 128*(v(dout7)>{vddd/2}) + 64*(v(dout6)>{vddd/2}) + 32*(v(dout5)>{vddd/2})
++ + 16*(v(dout4)>{vddd/2}) + 8*(v(dout3)>{vddd/2}) + 4*(v(dout2)>{vddd/2})
++ + 2*(v(dout1)>{vddd/2}) + (v(dout0)>{vddd/2})
+.func conv(t) {floor(max(t - 101n, 0) / 500n)}
+.func pick(i) {i < 0.5 ? 20 : i < 1.5 ? 100 : i < 2.5 ? 160 : 240}
+.func centre(c) {(c + 0.5 - 128) * 2.4 / 256}
+bvp ain_p 0 v = 0.9 + 0.5 * centre(pick(conv(time)))
+bvn ain_n 0 v = 0.9 - 0.5 * centre(pick(conv(time)))
+
+.control
+tran 0.5n 2.21u
+rusage time
+let pa = v(vdda_b) * (v(vdda_b) - v(xpkg.pa)) / 0.1
+let pd = v(vddd_b) * (v(vddd_b) - v(xpkg.pd)) / 0.1
+let pr = -v(vref, vrefn) * i(vrefp)
+meas tran vdda_w avg pa from=200n to=2200n
+meas tran vddd_w avg pd from=200n to=2200n
+meas tran vref_w avg pr from=200n to=2200n
+let vdda_uw = vdda_w * 1e6
+let vddd_uw = vddd_w * 1e6
+let vref_uw = vref_w * 1e6
+let total_uw = vdda_uw + vddd_uw + vref_uw
+print vdda_uw vddd_uw vref_uw total_uw
+meas tran code0 find v(code) at=625n
+meas tran code1 find v(code) at=1125n
+meas tran code2 find v(code) at=1625n
+meas tran code3 find v(code) at=2125n
+.endc
+.end

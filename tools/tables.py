@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""`make tables`: ngspice writes the sizing tables for the kit's devices at tt, ss and ff.
+
+Tables (CSV in build/tables/, one per device, corner and kind):
+
+- gmid_DEVICE_CORNER_L.csv: a gm/ID table. Vgs swept 0..vdd at |Vds| = vdd/2, source and body at the
+  rail, W = 1 um at the listed L: columns vgs, id_per_um (A/um), gm_id (1/V), gm_gds, cgg_per_um (F/um).
+- switch_DEVICE_CORNER.csv: conductance of a device of W = 1 um used as a switch, gate at the rail,
+  Vds ~ 0, source swept 0.3..1.5 V with the body on its rail: columns vs, g_per_um (S/um). The
+  sampling switch and the DAC drivers are sized from these.
+- inv_CORNER.csv: inverter delay table. The unit inverter (nfet 1/0.15, pfet 2/0.15) driving C
+  fF, 100 ps input edge: columns c_ff, tphl_ps, tplh_ps. The clock buffer's chains are sized from it.
+
+Corners are the specification's, read from the locked limits file (tt 1.8 V 27 C, ss 1.62 V at 0 and
+105 C, ff 1.98 V at 0 and 105 C), each with the kit's passive corner swapped in as signoff does.
+Each deck is one ngspice run on one thread, in its own folder; two run at once.
+"""
+
+import concurrent.futures
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rundeck  # noqa: E402  (the corner header and its models)
+
+ROOT = rundeck.ROOT
+OUT = ROOT / "build/tables"
+DEVICES = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"]
+LENGTHS = {"nfet_01v8": [0.15, 0.5, 1.0], "pfet_01v8": [0.15, 0.5, 1.0], "nfet_01v8_lvt": [0.15, 0.5], "pfet_01v8_lvt": [0.35, 0.5]}
+
+
+def gmid_deck(device, length, vdd):
+    p = device.startswith("p")
+    sign = "-" if p else ""
+    inner = f"@m.xm1.msky130_fd_pr__{device}"
+    return f"""* gm/ID of {device}, L = {length}
+xm1 d g s b sky130_fd_pr__{device} w=1 l={length} nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vs s 0 {{{'vdd' if p else 0}}}
+vb b 0 {{{'vdd' if p else 0}}}
+vd d 0 {{vdd/2}}
+vg g 0 0
+.save v(g) v(s) {inner}[gm] {inner}[gds] {inner}[cgg] i(vd)
+.control
+dc vg 0 {vdd} 0.01
+let vgs = {'(' + 'v(s) - v(g))' if p else 'v(g)'}
+let id = abs(i(vd))
+let gm = {inner}[gm]
+let gmid = gm / (id + 1e-15)
+let gmgds = gm / ({inner}[gds] + 1e-15)
+let cgg = abs({inner}[cgg])
+wrdata table.dat vgs id gmid gmgds cgg
+.endc
+"""
+
+
+def switch_deck(device):
+    p = device.startswith("p")
+    inner = f"@m.xm1.msky130_fd_pr__{device}"
+    length = LENGTHS[device][0]
+    return f"""* switch conductance of {device}, L = {length}
+xm1 d g s b sky130_fd_pr__{device} w=1 l={length} nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vg g 0 {{{'0' if p else 'vdd'}}}
+vb b 0 {{{'vdd' if p else 0}}}
+vs s 0 0.3
+vd d s 1m
+.control
+dc vs 0.3 1.5 0.02
+let g = abs(i(vd)) / 1m
+wrdata table.dat v(s) g
+.endc
+"""
+
+
+def inverter_deck(vdd):
+    loads = [2, 5, 10, 20, 50, 100, 200]
+    lines = ["* unit inverter delay", "vdd vd 0 {vdd}", "vin in 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)"]
+    for n, c in enumerate(loads):
+        lines += [f"xp{n} o{n} in vd vd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"xn{n} o{n} in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                  f"c{n} o{n} 0 {c}f"]
+    lines += [".control", "tran 2p 12n"]
+    for n, c in enumerate(loads):
+        lines += [f"meas tran hl{n} trig v(in) val={vdd/2} rise=1 targ v(o{n}) val={vdd/2} fall=1",
+                  f"meas tran lh{n} trig v(in) val={vdd/2} fall=1 targ v(o{n}) val={vdd/2} rise=1"]
+    lines += ["echo c_ff tphl_ps tplh_ps > table.dat"]
+    lines += [f"echo {c} $&hl{n} $&lh{n} >> table.dat" for n, c in enumerate(loads)]
+    lines += [".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, corner, deck, header):
+    folder = OUT / "runs" / f"{name}_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck.split("\n", 1)[0] + "\n" + rundeck.header(rundeck.corners()[corner], 0) + "\n" +
+                                   deck.split("\n", 1)[1] + ".end\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)},
+                          capture_output=True, text=True)
+    if done.returncode or not (folder / "table.dat").exists() or "rror" in done.stdout:
+        raise SystemExit(f"tables: ngspice failed for {name} at {corner}; see {folder}")
+    rows = [line.split() for line in (folder / "table.dat").read_text().splitlines() if line.strip()]
+    out = OUT / f"{name}_{corner}.csv"
+    if name.startswith("inv"):
+        body = [f"{r[0]},{float(r[1]) * 1e12:.2f},{float(r[2]) * 1e12:.2f}" for r in rows[1:] if "nan" not in r]
+        if len(body) != len(rows) - 1:
+            raise SystemExit(f"tables: a delay measure failed for {name} at {corner}; see {folder}")
+    else:
+        # wrdata writes the sweep before each vector: keep the vectors (the first is the swept voltage)
+        body = [",".join(r[1::2]) for r in rows]
+    out.write_text(header + "\n" + "\n".join(body) + "\n")
+    return out
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    jobs = []
+    for corner, entry in rundeck.corners().items():
+        vdd = entry["vdd"]
+        for device in DEVICES:
+            for length in LENGTHS[device]:
+                jobs.append((f"gmid_{device}_L{length}", corner, gmid_deck(device, length, vdd), "vgs,id_per_um,gm_id,gm_gds,cgg_per_um"))
+            jobs.append((f"switch_{device}", corner, switch_deck(device), "vs,g_per_um"))
+        jobs.append(("inv", corner, inverter_deck(vdd), "c_ff,tphl_ps,tplh_ps"))
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        for out in pool.map(lambda job: run(*job), jobs):
+            print(f"wrote {out.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
