@@ -32,9 +32,11 @@ size: tables
 
 include mk/logic.mk
 
+# The main job: the sndr bench (the whole converter, the logic in d_cosim, the aggressor running) at
+# one corner, by hand; it prints the 32 codes, the 32-point SNDR and the sampling delay.
 tran: $(SETUP) cosim
-	$(PYTHON) tools/rundeck.py benches/tran.spice --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) \
-	  --dir build/run/tran-$(CORNER) --post "$(PYTHON) benches/tran_post.py"
+	$(PYTHON) tools/rundeck.py benches/sndr.spice --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) \
+	  --dir build/run/tran-$(CORNER) --post "$(PYTHON) benches/sndr_post.py"
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests

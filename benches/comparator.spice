@@ -1,6 +1,6 @@
 comparator: strongarm S-curve noise (erf fit in comparator_post.py), decision delay, input capacitance
 * Prints (comparator_post.py adds sigma_mv, offset_mv, the fit's quality and cpu_s_per_us):
-*   delay_ns       strobe rise (50 %) to the falling strongarm output (50 %) at +-0.5 LSB (4.6875 mV)
+*   delay_ns       strobe rise (50 %) to the outputs' being vdd/2 apart, at +-0.5 LSB (4.6875 mV)
 *                  differential input, the slower sign: the decision (cmp_offset prints the whole chain's
 *                  strobe-to-cmp delay with the sr_latch and clock_buffer)
 *   cin_ff         input-pair gate capacitance seen by inp: the larger of the reset phase (AC at the reset
@@ -14,8 +14,8 @@ comparator: strongarm S-curve noise (erf fit in comparator_post.py), decision de
 *   offset_search_mv   the input (inp - inn) where the noiseless strongarm flips, by bisection
 *
 * The circuit is the strongarm alone, as the S-curve needs it: its strobe an ideal pulse with 50 ps
-* edges (about the clock_buffer's strobe edge, which cmp_offset prints), each output loaded by 2 fF,
-* the sr_latch's input (one minimum inverter's gates, which cmp_offset prints as clatch_ff). The clock
+* edges (about the clock_buffer's strobe edge, which cmp_offset prints), each output loaded by 1 fF,
+* the sr_latch's input (one minimum inverter's gates: cmp_offset prints clatch_ff, 0.89 fF at tt). The clock
 * buffer and latch would triple the CPU time of the S-curve and take no part in the decision.
 *
 * Noise (design review R3): each device of the strongarm that conducts gets its channel noise as a
@@ -34,10 +34,12 @@ comparator: strongarm S-curve noise (erf fit in comparator_post.py), decision de
 * has a known non-zero gain (the difference of its terminals' weights) and its own contribution is read
 * from ngspice's per-device noise vectors.
 * S-curve: seven inputs, flip point + (0, 3, -2, 1, -3, 2, -1) * dv in that order, one per strobe, nrep
-* strobes each. Its timing follows the corner: evaluation 2.5x the measured delay + 0.5 ns, reset 1 ns,
-* ts = delay / 25 (clamped to 20-80 ps), so the integration (about half the delay) spans 10 or more
-* noise steps; alterparam + reset apply them. The post checks that every strobe decided (its outputs
-* at least vdd/4 apart at the end of the evaluation).
+* strobes each. Its timing follows the corner's measured delay: evaluation 2x the delay + 0.3 ns (an input
+* of 10 uV decides in about 1.7x the 0.5 LSB delay at tt); reset 0.8x the delay, at least 0.7 ns (with
+* 0.84 um reset pfets a 0.7 ns reset leaves 6 uV of memory of the last decision at tt; the post prints
+* memory_mv from the record); ts = delay / 30 (clamped to 10-80 ps), so the integration (about a third
+* of the delay) spans 10 or more noise steps. alterparam + reset apply them. The post checks that every strobe decided (its outputs
+* at least 20 mV apart at the end of the evaluation).
 
 .global xp xn tail
 .options sparse
@@ -46,6 +48,8 @@ comparator: strongarm S-curve noise (erf fit in comparator_post.py), decision de
 .param lsb = {2.4/256}
 .param dv = 0.5m
 .param nrep = 500
+* ts_div: noise step = delay / ts_div (a convergence check halves the step with ts_div = 60)
+.param ts_div = 30
 * strobe timing: first the 20 MHz clock's (25 ns high), then the S-curve's, set by the control section
 .param tedge = 50p
 .param tev = {25n - tedge}
@@ -59,6 +63,7 @@ comparator: strongarm S-curve noise (erf fit in comparator_post.py), decision de
 vddc vddc 0 {vdd}
 * parameters the control section reads
 vp_nrep p_nrep 0 {nrep}
+vp_tsdiv p_tsdiv 0 {ts_div}
 vp_tsc p_tsc 0 {tsc}
 vp_ts p_ts 0 {ts}
 btk p_tk 0 v = temper + 273.15
@@ -85,9 +90,10 @@ einn inn cm vdiff 0 -0.5
 vacp inp inp_e dc 0 ac 1
 
 xcmp inp inn strobe outp outn vddc 0 strongarm
-cl_p outp 0 2f
-cl_n outn 0 2f
+cl_p outp 0 1f
+cl_n outn 0 1f
 bocm ocm 0 v = (v(outp)+v(outn))/2
+bodiff odiff 0 v = abs(v(outp)-v(outn))
 
 * --- forcing network for the .noise bias (1e12 ohm: open in the transients)
 rf_xp xp f_xp 1e12
@@ -151,20 +157,23 @@ let v0 = v(p_tk)
 set tkv = "$&v0"
 let v0 = v(p_nrep)
 set nrepv = "$&v0"
+let v0 = v(p_tsdiv)
+set tsdivv = "$&v0"
 let v0 = @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[cgg]
 set cgg_reset = "$&v0"
 ac lin 1 10meg 10meg
 let v0 = abs(imag(i(vacp)))/(2*pi*1e7)
 set cin_reset = "$&v0"
 * ---------- noiseless run, strobes at 25, 75, 125 ns: delay, integration-instant bias, reset bias
-save v(strobe) v(ocm) v(outp) v(outn) v(xp) v(xn) v(tail)
+save v(strobe) v(ocm) v(odiff) v(outp) v(outn) v(xp) v(xn) v(tail)
 + @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[cgg]
 tran 10p 140n
 let vh = 0.5*$vddv
 let v90 = 0.9*$vddv
-* +0.5 LSB at the second strobe: outp falls; -0.5 LSB at the third: outn falls
-meas tran drise trig v(strobe) val=$&vh rise=1 td=70n targ v(outp) val=$&vh fall=1 td=70n
-meas tran dfall trig v(strobe) val=$&vh rise=1 td=120n targ v(outn) val=$&vh fall=1 td=120n
+* +0.5 LSB at the second strobe (outp falls), -0.5 LSB at the third (outn falls): the decision is
+* made when the outputs are vdd/2 apart (both outputs first fall together, whatever the input)
+meas tran drise trig v(strobe) val=$&vh rise=1 td=70n targ v(odiff) val=$&vh rise=1 td=70n
+meas tran dfall trig v(strobe) val=$&vh rise=1 td=120n targ v(odiff) val=$&vh rise=1 td=120n
 let v0 = max(drise, dfall)
 set dv_s = "$&v0"
 let delay_ns = 1e9*v0
@@ -255,12 +264,14 @@ echo "in_m1_fc_mhz = $&v0"
 let v0 = 1e3*sqrt(2*$s_m1f1m*1e6/($gm_m1s^2)*ln(1e9/62.5e3))
 echo "sigma_flicker_mv = $&v0"
 * ---------- the S-curve's timing from this corner's delay; alterparam + reset rebuild the circuit
-let v0 = 2.5*$dv_s + 0.5e-9
+let v0 = 2*$dv_s + 0.3e-9
 set tevv = "$&v0"
-let v0 = min(max($dv_s/25, 20e-12), 80e-12)
+let v0 = max(0.8*$dv_s, 0.7e-9)
+set trstv = "$&v0"
+let v0 = min(max($dv_s/$tsdivv, 10e-12), 80e-12)
 set tsv = "$&v0"
 alterparam tev = $tevv
-alterparam trst = 1n
+alterparam trst = $trstv
 alterparam ts = $tsv
 reset
 op

@@ -6,12 +6,15 @@
     offset_mv           the input (inp - inn) where P(cmp = 1) = 0.5, in the noisy run
     fit_chi2_dof        Pearson chi-square of the counts against the fit, per degree of freedom
     fit_max_dev_sigma   the largest distance of a level's count from the fit, in binomial sigmas
+    memory_mv           flip point after a 0 less flip point after a 1 (the previous strobe's decision):
+                        the bench's short reset must leave none
     scurve_levels, scurve_strobes_per_level, undecided
     cpu_s_per_us        ngspice's total analysis time over all simulated transient time
 
 The deck's file comparator_scurve.txt holds, for each strobe k (sampled 50 ps before the strobe
 falls): the input level (relative to the flip point), outp, outn and the flip point itself. A strobe
-is undecided when |outp - outn| < vdd/4 at that instant (past that the latch regenerates alone); there must be none, else the script exits
+is undecided when |outp - outn| < 20 mV at that instant (past that the latch regenerates by itself:
+its own noise over one regeneration time constant is a few uV on the outputs); there must be none, else the script exits
 non-zero, as it does when fewer than two levels lie strictly between P = 0 and P = 1.
 """
 
@@ -63,7 +66,7 @@ def main():
     data = np.loadtxt(folder / "comparator_scurve.txt")
     # columns: time, lev, time, outp, time, outn, time, vos; row 0 is t = 0, before the first strobe
     lev, outp, outn, vflip = data[1:, 1], data[1:, 3], data[1:, 5], data[1:, 7]
-    decided = np.abs(outp - outn) > vdd / 4
+    decided = np.abs(outp - outn) > 0.02
     # outp falls when v(inp) > v(inn): that strobe gives cmp = 1
     ones = outp < outn
     undecided = int(np.sum(~decided))
@@ -92,14 +95,24 @@ def main():
     print(f"offset_mv = {offset * 1e3:.4f}")
     print(f"fit_chi2_dof = {chi2 / dof:.3f}")
     print(f"fit_max_dev_sigma = {worst:.3f}")
-    # CPU: ngspice's own count (rusage) over the S-curve circuit's analyses, which the reset started
-    # afresh: 16 bisection strobes and the S-curve (if ngspice restarts the count at a reset; else
-    # the count also holds the first 140 ns run and the .noise runs, and the figure is high).
-    # Simulated time read from the record.
+    # memory: the flip point after a 1 against the flip point after a 0 (previous strobe's decision)
+    prev = np.r_[False, ones[:-1]][1:]
+    xs, os_ = x[1:], ones[1:]
+    flips = []
+    for after in (True, False):
+        pick = prev == after
+        lv = np.unique(xs[pick])
+        nn = np.array([np.sum(xs[pick] == v) for v in lv], float)
+        kk = np.array([np.sum(os_[pick][xs[pick] == v]) for v in lv], float)
+        a1, b1, _, _ = probit_fit(lv, nn, kk)
+        flips.append(-a1 / b1)
+    print(f"memory_mv = {(flips[1] - flips[0]) * 1e3:.4f}")
+    # CPU: ngspice's own count (rusage "Total analysis time", every analysis of the run, the reset
+    # does not restart it) over the simulated time: 140 ns, 16 bisection strobes, the S-curve.
     log = (folder / "run.log").read_text(errors="replace")
     cpu = [float(v) for v in re.findall(r"Total analysis time \(seconds\) = (\S+)", log)]
     tsc = float(np.median(np.diff(data[:, 0])))
-    simulated_us = (16 * tsc + data[-1, 0]) * 1e6
+    simulated_us = (0.14e-6 + 16 * tsc + data[-1, 0]) * 1e6
     if not cpu:
         print("comparator_post: no 'Total analysis time' in run.log (rusage all missing)", file=sys.stderr)
         return 1

@@ -17,6 +17,10 @@
 * at the falling edge at 200 ns + i*500 ns; its code is in dout while valid is high, 600..650 ns +
 * i*500 ns. Decks read code i at 625 ns + i*500 ns, and change a DC input at 601 ns + (i-1)*500 ns.
 
+* Gear integration: with the trapezoidal rule the runs stopped with "timestep too small" on die vss
+* at clock edges (doc/failures.md), and gear ran the settle bench 3 times faster.
+.options method=gear
+
 .include package.spice
 .include aggressor.spice
 .include noise_inj.spice
@@ -49,10 +53,11 @@ xdecd vddd vss decap
 * kT/C of the sampled charge, one draw per conversion and side: sqrt(kT/C) with C = 5.1 pF a side
 * (254 units of about 20 fF and the top-plate parasitic) at 105 C, the hottest corner, for all
 * corners (28.5 uV at 27 C, 32 uV at 105 C: 0.004 LSB either way). A draw changes at
-* 162.5 ns + i*500 ns, while the switches track, so each sampling instant sees a fresh one (off
-* the clock's edges: coincident breakpoints stopped ngspice with 'timestep too small').
+* 137.5 ns + i*500 ns, while the switches track, so each sampling instant sees a fresh one (off
+* the clock's edges and the comparator noise's steps: coincident breakpoints stopped ngspice with
+* 'timestep too small').
 .param ktc_sigma = {sigma_on * sqrt(1.380649e-23 * 378.15 / 5.1e-12)}
-vktp vinp ain_p dc 0 trrandom(2 500n 162.5n {ktc_sigma} 0)
-vktn vinn ain_n dc 0 trrandom(2 500n 162.5n {ktc_sigma} 0)
+vktp vinp ain_p dc 0 trrandom(2 500n 137.5n {ktc_sigma} 0)
+vktn vinn ain_n dc 0 trrandom(2 500n 137.5n {ktc_sigma} 0)
 bwin win 0 v = {sigma_on} * (1 - v(sample) / {vddd})
 xnz topp topn win noise_inj

@@ -22,17 +22,18 @@
 * list needs vss added.
 * Junction geometry: 0.29 um diffusions, drains (out) on the inner diffusions for nf > 1.
 .subckt dac_driver in7 in6 in5 in4 in3 in2 in1 out7 out6 out5 out4 out3 out2 out1 vref vrefn
-* bit 7: load 128 units in series with the other 126 (63.5 Cu, ~1.49 pF at ss); R ~ 800 ohm each way for tau <= 2.5 ns at ss_hot
-xp7 out7 in7 vref vref sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+* bit 7: load 128 units in series with the other 126 (63.5 Cu, ~1.49 pF at ss); PMOS width drv_wp7 from the
+* sizing flow (spice/sizes.spice, tools/size.py: tau <= 2.5 ns at the slow corners); NMOS 2 um, ~650 Ohm at ss_hot
+xp7 out7 in7 vref vref sky130_fd_pr__pfet_01v8 w={drv_wp7} l=0.15 nf=4 ad={drv_wp7/2*0.29} as={drv_wp7*0.75*0.29} pd={4*(drv_wp7/4+0.29)} ps={6*(drv_wp7/4+0.29)}
 xn7 out7 in7 vrefn vrefn sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-* bit 6: load 64 units in series with the rest (47.9 Cu, ~1.12 pF at ss); half of bit 7
-xp6 out6 in6 vref vref sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* bit 6: load 64 units in series with the rest (47.9 Cu, ~1.12 pF at ss); PMOS half of bit 7's
+xp6 out6 in6 vref vref sky130_fd_pr__pfet_01v8 w={drv_wp7/2} l=0.15 nf=2 ad={drv_wp7/4*0.29} as={drv_wp7/2*0.29} pd={2*(drv_wp7/4+0.29)} ps={4*(drv_wp7/4+0.29)}
 xn6 out6 in6 vrefn vrefn sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 5: load 32 units in series with the rest (28.0 Cu, ~0.66 pF at ss); quarter of bit 7
-xp5 out5 in5 vref vref sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp5 out5 in5 vref vref sky130_fd_pr__pfet_01v8 w={drv_wp7/4} l=0.15 nf=1 ad={drv_wp7/4*0.29} as={drv_wp7/4*0.29} pd={2*(drv_wp7/4+0.29)} ps={2*(drv_wp7/4+0.29)}
 xn5 out5 in5 vrefn vrefn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bit 4: load 16 units in series with the rest (15.0 Cu, ~0.35 pF at ss); P an eighth of bit 7, N at minimum width
-xp4 out4 in4 vref vref sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xp4 out4 in4 vref vref sky130_fd_pr__pfet_01v8 w={drv_wp7/8} l=0.15 nf=1 ad={drv_wp7/8*0.29} as={drv_wp7/8*0.29} pd={2*(drv_wp7/8+0.29)} ps={2*(drv_wp7/8+0.29)}
 xn4 out4 in4 vrefn vrefn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 3: load 8 units in series with the rest (7.7 Cu, ~0.18 pF at ss); P a sixteenth of bit 7, N at minimum width
 xp3 out3 in3 vref vref sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88

@@ -1,21 +1,25 @@
-* StrongARM latch comparator (first cut, sky130A 1.8 V devices)
-* Reset (clk low): the four pfet switches pull outp, outn, xp, xn to vdd; the tail is off.
-* Evaluate (clk high): the tail pulls the input pair's sources down; xp and xn discharge at rates set
-* by v(inp) and v(inn), then the cross-coupled pair regenerates.
+* StrongARM latch comparator (first cut, sky130A 1.8 V devices), NMOS input pair at 0.9 V common mode.
+* Reset (clk low): four pfet switches pull outp, outn, xp and xn to vdd; the tail is off.
+* Evaluate (clk high): the tail pulls the pair's sources down; xp and xn discharge at rates set by
+* v(inp) and v(inn) (integration), the latch nfets then pull both outputs down, and the cross-coupled
+* pairs regenerate.
 * Polarity: outp is the output above the inp device. When v(inp) > v(inn), xp and then outp fall
-* first: outp goes low and outn stays high. Both outputs are active low and both are high in reset.
+* first: outp goes low and outn returns high. The outputs are active low; both are high in reset.
 * Wire-up (project convention): outp -> sr_latch s_b, outn -> sr_latch r_b, so q (cmp) = 1 exactly
 * when v(inp) > v(inn).
+* Figures in the comments are from the project's benches (comparator: S-curve noise, delay, input
+* capacitance; cmp_offset: the chain with sr_latch and clock_buffer) and from 60 mismatch samples of
+* this cell's offset at tt (scratch bisection), as noted.
 .subckt strongarm inp inn clk outp outn vdd vss
-xmt  tail clk vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail: TBD
-xm1  xp   inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.75 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input pair: TBD
-xm2  xn   inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.75 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input pair: TBD
-xm3  outp outn xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch n: TBD
-xm4  outn outp xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch n: TBD
-xm5  outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch p: TBD
-xm6  outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch p: TBD
-xm7  outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset
-xm8  outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset
-xm9  xp   clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset
-xm10 xn   clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset
+xmt  tail clk vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, weak on purpose: ~40 uA during integration at tt (triode, tail node ~0.09 V), which sets the pair at gm/ID 10 and a ~0.5 ns integration: noise 0.52 mV (tt), 0.70 mV (ss_hot) against 0.94 mV
+xm1  xp   inp tail vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.65 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ input pair: gm/ID 10 at 20 uA (tt, integration); WL = 1.82 um2 for the offset: the kit's 3.356 mV*um Vt mismatch with its geometry factor (1.18 here) gives 4.2 mV for the pair, 4.6 mV with the latch (60 samples), budget 5 mV; gate 9.8 fF integrating, 3.9 fF in reset
+xm2  xn   inn tail vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.65 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xm1
+xm3  outp outn xp vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ latch nfet: WL = 1.5 um2, its Vt mismatch (4.7 mV a pair) reaches the input divided by the integration gain; at 2 x 0.3 um the latch added about 3 mV to the offset sigma, at 3 x 0.5 about 1.7
+xm4  outn outp xn vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xm3
+xm5  outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch pfet: conducts only once the outputs have fallen a Vtp, so its mismatch is divided by a large gain (setting the pfets' mismatch to zero moved the offset sigma by under 1 % over 40 samples); W for regeneration (~0.16 ns time constant at tt)
+xm6  outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm5
+xm7  outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset: ~6 kOhm into a few fF, ~50 ps; 0.42 um left 0.17 mV of memory of the last decision after a 1 ns reset, 0.84 um leaves 6 uV after 0.7 ns (the product resets for 25 ns)
+xm8  outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xm7
+xm9  xp   clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xm7, on the pair's drain
+xm10 xn   clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xm9
 .ends strongarm

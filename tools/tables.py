@@ -5,9 +5,12 @@ Tables (CSV in build/tables/, one per device, corner and kind):
 
 - gmid_DEVICE_CORNER_L.csv: a gm/ID table. Vgs swept 0..vdd at |Vds| = vdd/2, source and body at the
   rail, W = 1 um at the listed L: columns vgs, id_per_um (A/um), gm_id (1/V), gm_gds, cgg_per_um (F/um).
-- switch_DEVICE_CORNER.csv: conductance of a device of W = 1 um used as a switch, gate at the rail,
-  Vds ~ 0, source swept 0.3..1.5 V with the body on its rail: columns vs, g_per_um (S/um). The
-  sampling switch and the DAC drivers are sized from these.
+- switch_DEVICE_CORNER.csv: conductance of a device of W = 1 um at the sampling switch's length used
+  as a switch, gate at the rail, Vds ~ 0, source swept 0.3..1.5 V with the body on its rail:
+  columns vs, g_per_um (S/um). The sampling switch is sized from these.
+- driver_CORNER.csv: on-conductance per um of the DAC drivers' devices at L = 0.15, Vds ~ 0: the
+  pfet_01v8 with source and n-well on vref (1.2 V) and gate at 0, the nfet_01v8 with source and body
+  at 0 and gate at the logic's rail: columns g_p_per_um, g_n_per_um (S/um).
 - inv_CORNER.csv: inverter delay table. The unit inverter (nfet 1/0.15, pfet 2/0.15) driving C
   fF, 100 ps input edge: columns c_ff, tphl_ps, tplh_ps. The clock buffer's chains are sized from it.
 
@@ -55,10 +58,12 @@ wrdata table.dat vgs id gmid gmgds cgg
 """
 
 
+SWITCH_L = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.4}
+
+
 def switch_deck(device):
     p = device.startswith("p")
-    inner = f"@m.xm1.msky130_fd_pr__{device}"
-    length = LENGTHS[device][0]
+    length = SWITCH_L[device]
     return f"""* switch conductance of {device}, L = {length}
 xm1 d g s b sky130_fd_pr__{device} w=1 l={length} nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vg g 0 {{{'0' if p else 'vdd'}}}
@@ -69,6 +74,25 @@ vd d s 1m
 dc vs 0.3 1.5 0.02
 let g = abs(i(vd)) / 1m
 wrdata table.dat v(s) g
+.endc
+"""
+
+
+def driver_deck(vdd):
+    return f"""* DAC driver devices' on-conductance
+.param vrefp = 1.2
+xp dp 0 vr vr sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vr vr 0 {{vrefp}}
+vdp vr dp 1m
+xn dn g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vg g 0 {vdd}
+vdn dn 0 1m
+.control
+op
+let gp = abs(i(vdp)) / 1m
+let gn = abs(i(vdn)) / 1m
+echo g_p_per_um g_n_per_um > table.dat
+echo $&gp $&gn >> table.dat
 .endc
 """
 
@@ -102,7 +126,9 @@ def run(name, corner, deck, header):
         raise SystemExit(f"tables: ngspice failed for {name} at {corner}; see {folder}")
     rows = [line.split() for line in (folder / "table.dat").read_text().splitlines() if line.strip()]
     out = OUT / f"{name}_{corner}.csv"
-    if name.startswith("inv"):
+    if name.startswith("driver"):
+        body = [",".join(rows[1])]
+    elif name.startswith("inv"):
         body = [f"{r[0]},{float(r[1]) * 1e12:.2f},{float(r[2]) * 1e12:.2f}" for r in rows[1:] if "nan" not in r]
         if len(body) != len(rows) - 1:
             raise SystemExit(f"tables: a delay measure failed for {name} at {corner}; see {folder}")
@@ -123,6 +149,7 @@ def main():
                 jobs.append((f"gmid_{device}_L{length}", corner, gmid_deck(device, length, vdd), "vgs,id_per_um,gm_id,gm_gds,cgg_per_um"))
             jobs.append((f"switch_{device}", corner, switch_deck(device), "vs,g_per_um"))
         jobs.append(("inv", corner, inverter_deck(vdd), "c_ff,tphl_ps,tplh_ps"))
+        jobs.append(("driver", corner, driver_deck(vdd), "g_p_per_um,g_n_per_um"))
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         for out in pool.map(lambda job: run(*job), jobs):
             print(f"wrote {out.relative_to(ROOT)}")
