@@ -11,7 +11,8 @@ comparator: strongarm S-curve noise (erf fit in comparator_post.py), decision de
 *   in_m1_fc_mhz   the input device's flicker corner; sigma_flicker_mv: the input pair's flicker noise
 *                  referred to the input over 62.5 kHz (one 32-conversion record) to 1 GHz, an estimate:
 *                  it is not injected
-*   offset_search_mv   the input (inp - inn) where the noiseless strongarm flips, by bisection
+*   offset_search_mv   the input (inp - inn) where the noiseless strongarm flips, by bisection; the
+*                  delay run and the S-curve are taken about it
 *
 * The circuit is the strongarm alone, as the S-curve needs it: its strobe an ideal pulse with 50 ps
 * edges (about the clock_buffer's strobe edge, which cmp_offset prints), each output loaded by 1 fF,
@@ -164,7 +165,35 @@ set cgg_reset = "$&v0"
 ac lin 1 10meg 10meg
 let v0 = abs(imag(i(vacp)))/(2*pi*1e7)
 set cin_reset = "$&v0"
-* ---------- noiseless run, strobes at 25, 75, 125 ns: delay, integration-instant bias, reset bias
+* ---------- offset of the noiseless strongarm by bisection, one strobe (at 25 ns) a step
+alter vdmode dc = 0
+save v(outp) v(outn)
+set lo = -30e-3
+set hi = 30e-3
+repeat 16
+  let mid = ($lo + $hi)/2
+  set mids = "$&mid"
+  alter vvos dc = $mids
+  tran 20p 45n
+  let dsg = v(outn) - v(outp)
+  let lastv = dsg[length(dsg)-1]
+  if lastv > 0
+    set hi = "$mids"
+  else
+    set lo = "$mids"
+  end
+  destroy $curplot
+end
+* (inp - inn) at the flip: outp falls (cmp = 1) above it
+let vflip = ($lo + $hi)/2
+set vflips = "$&vflip"
+let v0 = 1e3*vflip
+echo "offset_search_mv = $&v0"
+alter vvos dc = $vflips
+alter vdmode dc = 1
+delete all
+* ---------- noiseless run, strobes at 25, 75, 125 ns, +-0.5 LSB about the flip point: delay,
+* integration-instant bias, reset bias
 save v(strobe) v(ocm) v(odiff) v(outp) v(outn) v(xp) v(xn) v(tail)
 + @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[cgg]
 tran 10p 140n
@@ -325,33 +354,10 @@ let v0 = 1e12*sqrt($s_m10)
 echo "in_m10_pa = $&v0"
 let v0 = sqrt($s_m10/(2*$tsv))
 set sig_m10 = "$&v0"
-* ---------- offset of the noiseless strongarm by bisection, one strobe a step
-alter vdmode dc = 0
-save v(outp) v(outn)
-set lo = -30e-3
-set hi = 30e-3
-repeat 16
-  let mid = ($lo + $hi)/2
-  set mids = "$&mid"
-  alter vvos dc = $mids
-  tran 20p $tscv
-  let dsg = v(outn) - v(outp)
-  let lastv = dsg[length(dsg)-1]
-  if lastv > 0
-    set hi = "$mids"
-  else
-    set lo = "$mids"
-  end
-  destroy $curplot
-end
-* (inp - inn) at the flip: outp falls (cmp = 1) above it
-let vflip = ($lo + $hi)/2
-set vflips = "$&vflip"
-let v0 = 1e3*vflip
-echo "offset_search_mv = $&v0"
 * ---------- the S-curve: noise on, seven levels around the flip point
 alter vvos dc = $vflips
 alter vsc dc = 1
+alter vdmode dc = 0
 alter vk_mt dc = $sig_mt
 alter vk_m1 dc = $sig_m1
 alter vk_m2 dc = $sig_m2

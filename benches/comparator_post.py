@@ -70,7 +70,8 @@ def main():
     # outp falls when v(inp) > v(inn): that strobe gives cmp = 1
     ones = outp < outn
     undecided = int(np.sum(~decided))
-    x = np.round((lev + vflip) * 1e9) / 1e9
+    # levels are dv apart (0.5 mV): group them by the level rounded to 1 uV, then add the flip point
+    x = np.round(lev * 1e6) / 1e6 + vflip[0]
     levels = np.unique(x)
     n = np.array([np.sum(x == v) for v in levels], float)
     k = np.array([np.sum(ones[x == v]) for v in levels], float)

@@ -15,9 +15,10 @@
 * The two cc add cc_ff = 1 fF to each top plate (0.05 of a 20 fF unit), which the benches' Cp includes.
 .subckt noise_inj topp topn win t_strobe=25n
 * sigma_inj_mv: the declared input-referred noise. The comparator bench's S-curve (strongarm with
-* every device's channel noise, first cut) measured 0.66 mV at tt and SSHOT_SIGMA mV at ss_hot; its
-* estimate of the input pair's flicker noise over one 32-conversion record adds 0.16 mV in quadrature.
-* 0.85 mV covers these with margin and keeps within the 0.94 mV (0.10 LSB) budget.
+* every device's channel noise, first cut) measured 0.52 mV at tt (0.55 mV with half the noise step)
+* and 0.70 mV at ss_hot, each +-0.02 mV; its estimate of the input pair's flicker noise over one
+* 32-conversion record adds 0.16 mV in quadrature (0.72 mV at ss_hot). 0.85 mV covers these with
+* margin and keeps within the 0.94 mV (0.10 LSB) budget.
 .param sigma_inj_mv = 0.85
 * ct_ff: total top-plate capacitance a side, nominal 256 units of 20 fF (254 units + Cp <= 2 units);
 * the lead corrects it to the extracted figure.

@@ -2,7 +2,8 @@
 * strobe follows clk (the bench's 20 MHz clock, vdda levels) through two inverters: the comparator
 * evaluates while clk is high. en/en_b come from sample (SAR logic output at vddd levels, 1 = track):
 * en = sample through two inverters, en_b = sample through three; en_b lags en by one small
-* inverter (cb_s2 stage), so at the sampling instant the nfets open first and the pfets a few 10 ps later.
+* inverter (cb_s2 stage), so at the sampling instant the nfets open first and the pfets later: 45 ps at
+* tt, 60 ps at ss_hot into 30 fF (cmp_offset bench).
 * vddd and vdda are the same corner value (both rails ripple in phase), so sample drives a vdda
 * inverter without a level shifter.
 * Loads assumed until the tgate and layout give figures: strobe ~10 fF (the strongarm's tail gate and

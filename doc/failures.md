@@ -40,11 +40,18 @@ each section.
 - **`.if` in a deck broke the kit's models.** Cause: with `.if` in the netlist, ngspice evaluated
   the kit's model parameters (rrdl, cp1f, ...) before their files' `.param` lines: "Undefined
   parameter". Fix: no `.if`; a deck that wants the aggressor instantiates it itself.
-- **The aggressor alone cost 66 CPU s per simulated us** without decoupling (the 1 nH and the 1 pF
-  pad ring at 5 GHz, and the step follows the ringing); 17 s/us with the decaps. A subcircuit
-  multiplier (one chain, m = 32) would be exact, but ngspice passes `m` down to the kit's cells,
-  which take no parameters ("Mismatch: 0 formal but 1 actual params"). Fix: the aggressor runs only
-  in the benches whose rows name it (sndr, ripple, the R2 code-244 record).
+- **The aggressor made the system benches too slow for CI.** Cause: its 512 transistors cost
+  66 CPU s per simulated us alone without decoupling (the 1 nH and the 1 pF pad ring at 5 GHz, and
+  the step follows the ringing), 17 s/us with the decaps, and the sndr record had not finished
+  after 25 CPU minutes. A subcircuit multiplier on the kit cell (one chain, m = 32) fails: ngspice
+  passes `m` down to sky130_fd_sc_hd__inv_2, which takes no parameters ("Mismatch: 0 formal but 1
+  actual params"). Fix: the 32 identical chains, driven together, are one chain of the kit cell's
+  own four transistors with m = 32 each (which the kit's FET subcircuits take) and 32 x 5 fF loads;
+  benches/aggressor_check.spice runs both forms side by side and finds the same current and bounce.
+  The aggressor also runs only in the benches whose rows name it (sndr, ripple, R2's code 244).
+- **Runs stopped with "timestep too small" on die vss at clock edges under the trapezoidal rule**
+  (the settle bench at 23.175 us, ss_cold). Fix: gear integration in the system frame, which also
+  ran that bench three times faster.
 - **dcl stopped at 1.65 us with "timestep too small" on node vss.** Cause: the kT/C sources'
   breakpoints (every 500 ns from 150 ns) fell on the clock's falling edges, and two breakpoints a
   rounding error apart stopped the step control. Fix: the draws change at 162.5 ns + i*500 ns.
