@@ -81,10 +81,11 @@ vfix fix 0 pwl(0 {-lsb/2} 60n {-lsb/2} 60.1n {lsb/2} 110n {lsb/2} 110.1n {-lsb/2
 vdmode dmode 0 dc 1
 vvos vos 0 dc 0
 vsc sc 0 dc 0
-vlev lev 0 pwl(0 {-1*dv} {tch} {-1*dv} {tch+10p} 0 {tsc+tch} 0 {tsc+tch+10p} {3*dv}
-+ {2*tsc+tch} {3*dv} {2*tsc+tch+10p} {-2*dv} {3*tsc+tch} {-2*dv} {3*tsc+tch+10p} {1*dv}
-+ {4*tsc+tch} {1*dv} {4*tsc+tch+10p} {-3*dv} {5*tsc+tch} {-3*dv} {5*tsc+tch+10p} {2*dv}
-+ {6*tsc+tch} {2*dv} {6*tsc+tch+10p} {-1*dv} {7*tsc} {-1*dv}) r=0
+* lev: one level per strobe period, stepping (10 ps) at tch after each period start, mid-reset; the
+* pattern is delayed by tch so that its repeat (r=0) also falls mid-reset, never at a sample
+vlev lev 0 pwl(0 0 {tsc-10p} 0 {tsc} {3*dv} {2*tsc-10p} {3*dv} {2*tsc} {-2*dv} {3*tsc-10p} {-2*dv}
++ {3*tsc} {1*dv} {4*tsc-10p} {1*dv} {4*tsc} {-3*dv} {5*tsc-10p} {-3*dv} {5*tsc} {2*dv}
++ {6*tsc-10p} {2*dv} {6*tsc} {-1*dv} {7*tsc-10p} {-1*dv} {7*tsc} 0) r=0 td={tch}
 bvd vdiff 0 v = v(dmode)*v(fix) + v(vos) + v(sc)*v(lev)
 einp inp_e cm vdiff 0 0.5
 einn inn cm vdiff 0 -0.5

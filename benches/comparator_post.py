@@ -81,6 +81,9 @@ def main():
     for v, kk, nn in zip(levels, k, n):
         print(f"# level {v * 1e3:+.4f} mV: P(cmp=1) = {kk / nn:.4f} of {int(nn)}")
     inside = np.sum((k > 0) & (k < n))
+    if n.max() - n.min() > 1:
+        print(f"comparator_post: the levels were not applied in turn: {n.astype(int).tolist()} strobes", file=sys.stderr)
+        return 1
     if undecided or inside < 2:
         print(f"comparator_post: cannot fit: {undecided} undecided, "
               f"{inside} levels strictly between 0 and 1", file=sys.stderr)

@@ -33,9 +33,12 @@ xpkg vdda_b vddd_b vdda vddd vss package
 * The bench reference: 1.2 V between vref and vrefn, vrefn at bench ground, both at the die.
 vrefp vref vrefn {vref}
 vrefm vrefn 0 0
-* 20 MHz, 50 %, 100 ps edges; after t_slow, 25 ns high and 400 ns low (first rise 400 ns after it)
-vclkf clkf 0 pulse(0 {vddd} 25n 100p 100p 24.9n 50n)
-vclks clks 0 pulse(0 {vddd} {t_slow + 400n} 100p 100p 24.9n 425n)
+* 20 MHz, 50 %, 100 ps edges; after t_slow, 25 ns high and 400 ns low (first rise 400 ns after it).
+* The edges start 1.3 ps after the round times (25 ns + k*50 ns): at the round times ngspice stopped
+* with "timestep too small" on die vss at a clock edge, every time at the same edge of a given deck
+* (doc/failures.md); 1.3 ps moves no figure.
+vclkf clkf 0 pulse(0 {vddd} 25.0013n 100p 100p 24.9n 50n)
+vclks clks 0 pulse(0 {vddd} {t_slow + 400.0013n} 100p 100p 24.9n 425n)
 bclk clk 0 v = time < {t_slow} + 1n ? v(clkf) : v(clks)
 vrst rst_n 0 pwl(0 0 175n 0 175.1n {vddd})
 

@@ -20,9 +20,11 @@
 * 32-conversion record adds 0.16 mV in quadrature (0.72 mV at ss_hot). 0.85 mV covers these with
 * margin and keeps within the 0.94 mV (0.10 LSB) budget.
 .param sigma_inj_mv = 0.85
-* ct_ff: total top-plate capacitance a side, nominal 256 units of 20 fF (254 units + Cp <= 2 units);
-* the lead corrects it to the extracted figure.
-.param ct_ff = 5120
+* ct_ff: total top-plate capacitance a side at tt, 5051 fF (bench ctop: 254.5 units of 19.845 fF, the
+* schematic). The MIM's corners move it (about 5980 fF at ss, 4230 fF at ff), and the injected sigma
+* with it: 0.72 mV at ss (against 0.70 mV measured at ss_hot), 1.02 mV at ff. Set to the extracted
+* figure once the array is drawn.
+.param ct_ff = 5051
 * cc_ff: the coupling capacitors, small against ct so that they barely load the plates.
 .param cc_ff = 1
 * tclk: one strobe per clock period (20 MHz)

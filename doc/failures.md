@@ -3,6 +3,25 @@
 Each failure met while designing scarp-telem, with its cause and its fix. Newest at the bottom of
 each section.
 
+## Comparator, latch, clock buffer
+
+- **The NAND latch loaded outp and outn unequally, by its state**, giving a 0.77 mV offset after a 1.
+  Fix: two-inverter buffers at the latch's inputs; the offset is now below 1 uV.
+- **Offset sigma 5.5 mV against the 5 mV budget** (40 samples) with the input pair at W 2 / L 0.75
+  (1.5 um^2) and latch nfets 2 / 0.3: the kit scales its Vt mismatch by a size factor (x1.19 there)
+  and the latch nfets added about 3 mV. Fix: input pair 2.8 / 0.65, latch nfets 3 / 0.5: 4.6 mV over
+  60 samples.
+- **The strongarm remembered its last decision by 0.31 mV** with 0.42 um reset pfets and a 1 ns bench
+  reset, which widened the S-curve to 0.66 mV. Fix: 0.84 um reset pfets (6 uV left after 0.7 ns),
+  and the bench prints memory_mv.
+- **Bench traps in the comparator bench**, each fixed in the deck: a top-level element on
+  `xcmp.node` silently makes a new node (`.global` reaches the inner one); trrandom steps landing on
+  a PWL corner gave "timestep too small" (offset by 1.7 ps); a `save` list removed the per-device
+  `.noise` vectors (`delete all` first); "outp crosses vdd/2" comes at 0.85 ns whatever the input,
+  as both outputs fall together (the delay is now taken when they are vdd/2 apart); a level
+  pattern's repeat landed on a sample instant (moved into mid-reset, and the post script fails on
+  unequal counts); the delay run failed at a 7.3 mV offset (now measured about the flip point).
+
 ## Sampling switch, array, drivers (tgate, cdac, dac_driver, decap)
 
 - **tgate leaked 2.6 nA at ss_hot.** Cause: the PMOS at L = 0.35 um, W = 12 um, with vdd at 1.62 V,
@@ -52,6 +71,12 @@ each section.
 - **Runs stopped with "timestep too small" on die vss at clock edges under the trapezoidal rule**
   (the settle bench at 23.175 us, ss_cold). Fix: gear integration in the system frame, which also
   ran that bench three times faster.
+- **Under gear the sign-off's runs still stopped with "timestep too small" on die vss**, each at one
+  clock edge (dcl at ss_cold at 1.65 us, ripple at tt at 2.175 us, settle at ss_cold at 3.65 us),
+  the same edge on every rerun. Removing the comparator-noise source, the kT/C sources or the noise
+  coupling did not help (settle at ss_cold, each tried alone); the trapezoidal rule failed earlier
+  (2.15 us). The cause was not found. Fix: the bench clock's edges start 1.3 ps after the round
+  times; settle at ss_cold then ran through.
 - **dcl stopped at 1.65 us with "timestep too small" on node vss.** Cause: the kT/C sources'
   breakpoints (every 500 ns from 150 ns) fell on the clock's falling edges, and two breakpoints a
   rounding error apart stopped the step control. Fix: the draws change at 162.5 ns + i*500 ns.
