@@ -22,7 +22,33 @@ cycles a conversion).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run: `bash .ci/run` on a clean clone of commit f413013 with an
+empty HOME, 2026-12-24 (`signoff run signoff/scarp_telem.toml`, verdict SIGNOFF OPEN; 14 min 39 s
+on 8 cores). All on the schematic: the array is not drawn yet, so no row is on extracted parasitics.
+
+| row (the specification's limit) | worst figure | where | state |
+|---|---|---|---|
+| sndr: SNDR >= 46 dB, 32-point sine at 7/32 fs, aggressor running | 52.15 dB (SFDR 57.96 dB, ENOB 8.37; 4 samples at code 0 or 255) | tt | met |
+| dc_fit_err: every code within 1 LSB of the best-fit line (2 x 32 conversions) | 0.0003 LSB; end codes 4/252 (8k+4 record), 0/255 (8k+(k mod 8) record) | all five corners | met |
+| dc_gain_err: within 5 % | -0.00004 % | all five corners | met |
+| ripple_shift: mid-scale code moves <= 1 LSB, 100 mV pp 1 MHz ripple and aggressor | 0 LSB | all five corners | met |
+| settle_err: top plate within 0.25 LSB of its final value at every strobe | 0.055 LSB | ss_cold (0.029 at ss_hot; 0.0037 at tt, by hand*) | met on the schematic array; the row names the extracted one |
+| power: <= 250 uW at 2 MS/s with reference current and the logic as kit cells | 43.9 uW | tt | met |
+| offset (stretch): untrimmed, <= 2 LSB over 30 mismatch samples | 1.06 LSB | tt, sample 14 | met |
+| model_dnl, model_inl, model_missing, model_spur, model_sndr_slow, model_sndr32, sndr_model_gap_db | not measured | | the real-number model is not built yet (signoff/pending) |
+
+The design review's findings, same run: C_T = 254.66 Cu at worst (ff_hot; Cp 0.45..0.66 Cu, budget
+<= 1.6 Cu at tt); SNDR without the aggressor 52.16 dB, 0.011 dB from the sndr figure (R2, bound 0.5
+dB); 32 conversions at code 244 with the aggressor all read 244 (R2); comparator noise 0.51 mV at tt
+and 0.70 mV at ss_hot against the 0.85 mV injected (R3); each bit within 1e-13 % of 2^k Cu (R4);
+switch Ron at most 1.48 kOhm over 0.3..1.5 V at ss, leakage at most 1.23 nA (ss_hot) (R5); sampling
+instant 0.77 ns after the clock's falling edge at tt (R6). Strobe to cmp at most 1.78 ns (ss_cold),
+bit 7's DAC time constant at most 2.01 ns (ss_cold). CPU time per simulated microsecond, printed by
+each bench: 10-12 s for dcl and ripple, 15 s for sndr and agg244 with the aggressor, 3.7 s for settle, 234 s
+for power (1274 transistors of logic).
+
+\* The row runs at the slow corners only; its tt figure is from `python3 tools/rundeck.py
+benches/settle.spice --corner tt --post "python3 benches/settle_post.py"` in the same clone.
 
 ## Commands
 
