@@ -50,7 +50,8 @@ xdecd vddd vss decap
 
 * --- the aggressor ---------------------------------------------------------------------
 * A deck whose row names the aggressor adds `xagg vddd vss aggressor` (benches/aggressor.spice is
-* included here). Its 512 transistors cost CPU time even when still, so the others leave it out.
+* included here); the others leave it out, as the specification's rows name it only for sndr and
+* ripple (and the design review for the code-244 record).
 
 * --- seeded noise: kT/C on the inputs, comparator noise on the top plates -----------------------
 * kT/C of the sampled charge, one draw per conversion and side: sqrt(kT/C) with C = 5.1 pF a side

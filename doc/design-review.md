@@ -13,4 +13,4 @@ case of the second review of the plan, with the test or run that covers it here 
 | R4: cap_mim_m3_1's `mult` does not multiply | every unit its own instance (spice/cdac.spice, written by tools/gen_cdac.py); bench cdac (row r4_bit_weights): each bit against 2^k Cu within 0.1 %; its mismatch samples against 0.47 %·um/sqrt(area) | built |
 | R5: the sampling switch's dead zone at ss, 1.62 V | lvt switches (spice/tgate.spice); bench tgate: Ron over 0.3–1.5 V at ss_cold and ss_hot (row r5_switch_ron), leakage at ff_hot and ss_hot (row r5_switch_leak); dcl's 64 levels at ss_cold | built |
 | R6: the 32-point SNDR depends on the sampling instant | sndr prints t_sample_delay_ns (stretch row r6_sample_delay); the kT/C and comparator-noise draws are seeded, so a model can take the same sequence | the model side is not built yet (pending) |
-| Second review, case 1: outside tt the rows pass with bits 1 and 0 stuck at 0 | the case holds for the plan: every 8k+4 input reads ...100 in its low bits and the ripple input's code 128 reads ...000, so a 6-bit converter passes dcl and ripple. dcl now converts a second record of 32 at the centres of codes 8k + (k mod 8), so every low-bit pattern appears, and prints the worse fit and gain errors of the two (with each record's own) | fixed |
+| Second review, case 1: outside tt the rows pass with bits 1 and 0 stuck at 0 | the case holds for the plan: every 8k+4 input reads ...100 in its low bits and the ripple input's code 128 reads ...000, so a 6-bit converter passes dcl and ripple. dcl now converts a second record of 32 at the centres of codes 8k + (k mod 8), so every low-bit pattern appears, and prints the worse fit and gain errors of the two (with each record's own); the planted fault tests/faults/low_bits_stuck.patch (bits 1 and 0 stuck at 0) must fail dc_fit_err at every corner | fixed |
