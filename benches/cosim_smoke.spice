@@ -96,9 +96,7 @@ a_from_logic [d_sample d_dacp_b7 d_dacp_b6 d_dacp_b5 d_dacp_b4 d_dacp_b3 d_dacp_
 
 * --- Reading the codes -----------------------------------------------------------------
 * code: dout as a number; vn: valid over vddd, read at its falling edge.
-bcode code 0 v = 128*(v(dout7)>v(vddd)/2) + 64*(v(dout6)>v(vddd)/2) + 32*(v(dout5)>v(vddd)/2)
-+ + 16*(v(dout4)>v(vddd)/2) + 8*(v(dout3)>v(vddd)/2) + 4*(v(dout2)>v(vddd)/2)
-+ + 2*(v(dout1)>v(vddd)/2) + (v(dout0)>v(vddd)/2)
+.include dout_code.spice
 bvn vn 0 v = v(valid)/v(vddd)
 
 .control

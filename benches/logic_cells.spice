@@ -84,9 +84,7 @@ cl_d2 dout2 0 5f
 cl_d1 dout1 0 5f
 cl_d0 dout0 0 5f
 
-bcode code 0 v = 128*(v(dout7)>v(vddd)/2) + 64*(v(dout6)>v(vddd)/2) + 32*(v(dout5)>v(vddd)/2)
-+ + 16*(v(dout4)>v(vddd)/2) + 8*(v(dout3)>v(vddd)/2) + 4*(v(dout2)>v(vddd)/2)
-+ + 2*(v(dout1)>v(vddd)/2) + (v(dout0)>v(vddd)/2)
+.include dout_code.spice
 bvn vn 0 v = v(valid)/v(vddd)
 
 .control

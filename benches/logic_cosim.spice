@@ -24,8 +24,6 @@ a_from_logic [d_sample d_dacp_b7 d_dacp_b6 d_dacp_b5 d_dacp_b4 d_dacp_b3 d_dacp_
 +  dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1
 +  dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid] m_from_logic
 * dout as a number, for the decks' read-out
-bcode code 0 v = 128*(v(dout7)>{vddd/2}) + 64*(v(dout6)>{vddd/2}) + 32*(v(dout5)>{vddd/2})
-+ + 16*(v(dout4)>{vddd/2}) + 8*(v(dout3)>{vddd/2}) + 4*(v(dout2)>{vddd/2})
-+ + 2*(v(dout1)>{vddd/2}) + (v(dout0)>{vddd/2})
+.include dout_code.spice
 * The logic's own supply current on die vddd, which the bridges don't draw.
 .include logic_load.spice

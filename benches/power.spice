@@ -16,9 +16,7 @@ power: supply and reference power at 2 MS/s, logic as kit cells at transistor le
 xlogic clk rst_n cmp sample dacp_b7 dacp_b6 dacp_b5 dacp_b4 dacp_b3 dacp_b2 dacp_b1
 + dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vddd vss sar_logic_cells
-bcode code 0 v = 128*(v(dout7)>{vddd/2}) + 64*(v(dout6)>{vddd/2}) + 32*(v(dout5)>{vddd/2})
-+ + 16*(v(dout4)>{vddd/2}) + 8*(v(dout3)>{vddd/2}) + 4*(v(dout2)>{vddd/2})
-+ + 2*(v(dout1)>{vddd/2}) + (v(dout0)>{vddd/2})
+.include dout_code.spice
 .func conv(t) {floor(max(t - 101n, 0) / 500n)}
 .func pick(i) {i < 0.5 ? 20 : i < 1.5 ? 100 : i < 2.5 ? 160 : 240}
 .func centre(c) {(c + 0.5 - 128) * 2.4 / 256}
