@@ -60,9 +60,16 @@ def probit_fit(x, n, k):
     return a, b, cov, p
 
 
+def tally(x, ones):
+    """The distinct levels of x, the strobes at each (n) and how many of them gave cmp = 1 (k)."""
+    levels = np.unique(x)
+    n = np.array([np.sum(x == v) for v in levels], float)
+    k = np.array([np.sum(ones[x == v]) for v in levels], float)
+    return levels, n, k
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
     data = np.loadtxt(folder / "comparator_scurve.txt")
     # columns: time, lev, time, outp, time, outn, time, vos; row 0 is t = 0, before the first strobe
     lev, outp, outn, vflip = data[1:, 1], data[1:, 3], data[1:, 5], data[1:, 7]
@@ -72,9 +79,7 @@ def main():
     undecided = int(np.sum(~decided))
     # levels are dv apart (0.5 mV): group them by the level rounded to 1 uV, then add the flip point
     x = np.round(lev * 1e6) / 1e6 + vflip[0]
-    levels = np.unique(x)
-    n = np.array([np.sum(x == v) for v in levels], float)
-    k = np.array([np.sum(ones[x == v]) for v in levels], float)
+    levels, n, k = tally(x, ones)
     print(f"scurve_levels = {len(levels)}")
     print(f"scurve_strobes_per_level = {int(n.min())}")
     print(f"undecided = {undecided}")
@@ -105,10 +110,7 @@ def main():
     flips = []
     for after in (True, False):
         pick = prev == after
-        lv = np.unique(xs[pick])
-        nn = np.array([np.sum(xs[pick] == v) for v in lv], float)
-        kk = np.array([np.sum(os_[pick][xs[pick] == v]) for v in lv], float)
-        a1, b1, _, _ = probit_fit(lv, nn, kk)
+        a1, b1, _, _ = probit_fit(*tally(xs[pick], os_[pick]))
         flips.append(-a1 / b1)
     print(f"memory_mv = {(flips[1] - flips[0]) * 1e3:.4f}")
     # CPU: ngspice's own count (rusage "Total analysis time", every analysis of the run, the reset
