@@ -16,7 +16,7 @@
 * NMOS: W tg_wn (two fingers) at L 0.15 min: carries the low inputs (0.3-0.8 V); W from the sizing flow
 * (spice/sizes.spice, tools/size.py): with the PMOS, Ron <= 2.0 kOhm at ss_cold and ss_hot
 xmn b en a vss sky130_fd_pr__nfet_01v8_lvt w={tg_wn} l=0.15 nf=2 ad={tg_wn/2*0.29} as={tg_wn*0.29} pd={2*(tg_wn/2+0.29)} ps={4*(tg_wn/2+0.29)}
-* PMOS: W 14 (2 x 7) at L 0.4: carries the high inputs (0.9-1.5 V); L 0.4, not the lvt minimum 0.35, for leakage <= 2 nA at ss_hot
+* PMOS: W tg_wp (two fingers) at L 0.4: carries the high inputs (0.9-1.5 V); L 0.4, not the lvt minimum 0.35, for leakage <= 2 nA at ss_hot
 * (L 0.35 W 12 leaked 2.6 nA there; L 0.5 met it but gave 2.5 kOhm at ss_cold); W tg_wp = 2.8 tg_wn from the sizing flow
 xmp b en_b a vdd sky130_fd_pr__pfet_01v8_lvt w={tg_wp} l=0.4 nf=2 ad={tg_wp/2*0.29} as={tg_wp*0.29} pd={2*(tg_wp/2+0.29)} ps={4*(tg_wp/2+0.29)}
 .ends tgate
