@@ -1,7 +1,10 @@
 # Design failures
 
 Each failure met while designing scarp-telem, with its cause and its fix. Newest at the bottom of
-each section.
+each section. The figures in these notes come from runs by hand while designing (tools/rundeck.py on
+the bench a note names, or a scratch deck where it says so), before the sign-off runs; their logs
+were not kept and they were not run again. The figures that count are the sign-off's (README,
+Results, which names its run).
 
 ## Comparator, latch, clock buffer
 
