@@ -32,11 +32,14 @@ size: tables
 
 include mk/logic.mk
 
-# The main job: the sndr bench (the whole converter, the logic in d_cosim, the aggressor running) at
-# one corner, by hand; it prints the 32 codes, the 32-point SNDR and the sampling delay.
+# ---- the main job ---------------------------------------------------------------------------
+# The sndr bench (whole converter, logic in d_cosim, aggressor running) through `signoff sim`: its 32
+# codes, SNDR and sampling delay. CORNER takes a process (tt, ss, ff: ss and ff run their cold
+# corner) or a corner name; TEMP and VDD move it, and the logic's rail follows VDD in the decks.
+TRAN_CORNER = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss ff,$(CORNER)),$(CORNER)_cold,tt))
 tran: $(SETUP) cosim
-	$(PYTHON) tools/rundeck.py benches/sndr.spice --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) \
-	  --dir build/run/tran-$(CORNER) --post "$(PYTHON) benches/sndr_post.py"
+	signoff sim signoff/scarp_telem.toml sndr --corner $(TRAN_CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
+	  $(if $(VDD),--at vdd=$(VDD)) -j 1 --out build/run/tran-$(CORNER)$(if $(TEMP),-$(TEMP)C)$(if $(VDD),-$(VDD)V)
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests

@@ -10,7 +10,7 @@ agg244: 32 conversions at the centre of code 244 with the aggressor running (des
 .param t_slow = 1
 .include frame.spice
 .include logic_cosim.spice
-xagg vddd vss aggressor
+xagg vddd vss aggressor vhigh={vsup}
 * centre of code 244: (244.5 - 128) * 2.4 V / 256 = 1.0921875 V differential
 vinp ain_p 0 dc {0.9 + 0.5 * 1.0921875}
 vinn ain_n 0 dc {0.9 - 0.5 * 1.0921875}

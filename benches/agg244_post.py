@@ -8,4 +8,5 @@ if len(codes) != 32:
 syspost.say("code_spread_lsb", max(codes) - min(codes))
 syspost.say("code_dev_lsb", max(abs(code - 244) for code in codes))
 syspost.say("code_mean", sum(codes) / len(codes))
+syspost.say("cpu_s", syspost.cpu_seconds())
 syspost.say("cpu_s_per_us", syspost.cpu_per_us(16.16))

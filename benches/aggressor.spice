@@ -12,8 +12,8 @@
 *   circuit with 16 transistors instead of 512 (the kit cell's netlist has no other element). It
 *   runs about four times faster; benches/aggressor_check.spice compares the two on the package.
 *   (The one thing it does not copy is each chain's own mismatch draw, which no row uses.)
-.subckt aggressor vddd vss td=5n
-vhead head vss pulse(0 {vddd} {td} 100p 100p {0.5/13.1e6 - 100p} {1/13.1e6})
+.subckt aggressor vddd vss td=5n vhigh=1.8
+vhead head vss pulse(0 {vhigh} {td} 100p 100p {0.5/13.1e6 - 100p} {1/13.1e6})
 x1 head n1 vddd vss inv2x32
 x2 n1 n2 vddd vss inv2x32
 x3 n2 n3 vddd vss inv2x32
@@ -32,8 +32,8 @@ x2 vgnd a y vgnd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=32
 x3 y a vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=32
 .ends inv2x32
 
-.subckt aggressor_cells vddd vss td=5n
-vhead head vss pulse(0 {vddd} {td} 100p 100p {0.5/13.1e6 - 100p} {1/13.1e6})
+.subckt aggressor_cells vddd vss td=5n vhigh=1.8
+vhead head vss pulse(0 {vhigh} {td} 100p 100p {0.5/13.1e6 - 100p} {1/13.1e6})
 xc0 head vddd vss chain
 xc1 head vddd vss chain
 xc2 head vddd vss chain

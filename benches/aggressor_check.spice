@@ -5,17 +5,19 @@ aggressor_check: the system benches' aggressor against 32 chains of kit cells, o
 .include package.spice
 .include aggressor.spice
 va vdda_b 0 {vdd}
-vd vddd_b 0 {vddd}
-xpkg vdda_b vddd_b vdda vddd vss package
+vd vddd_b 0 {vdd}
+vr vref_b 0 {vref}
+xpkg vdda_b vddd_b vref_b 0 vdda vddd vref vrefn vss package
 xdca vdda vss decap
 xdcd vddd vss decap
-xagg vddd vss aggressor
+xagg vddd vss aggressor vhigh={vdd}
 vb vdda_c 0 {vdd}
-ve vddd_c 0 {vddd}
-xpkc vdda_c vddd_c vddac vdddc vssc package
+ve vddd_c 0 {vdd}
+vrc vref_c 0 {vref}
+xpkc vdda_c vddd_c vref_c 0 vddac vdddc vrefc vrefnc vssc package
 xdcac vddac vssc decap
 xdcdc vdddc vssc decap
-xcells vdddc vssc aggressor_cells
+xcells vdddc vssc aggressor_cells vhigh={vdd}
 .options method=gear
 .control
 tran 0.1n 400n
@@ -28,5 +30,6 @@ let bounce_diff_pct = 100 * abs(b_mult / b_cells - 1)
 let i_cells_ua = -i_cells * 1e6
 let bounce_cells_mv = b_cells * 1e3
 print current_diff_pct bounce_diff_pct i_cells_ua bounce_cells_mv
+rusage time
 .endc
 .end

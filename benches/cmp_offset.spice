@@ -126,5 +126,6 @@ echo "en_skew_ps = $&en_skew_ps"
 meas tran q_cmp integ i(vddc) from=50n to=100n
 let p_cmp_uw = -1e6*$vddv*q_cmp/50e-9
 echo "p_cmp_uw = $&p_cmp_uw"
+rusage time
 .endc
 .end

@@ -10,6 +10,7 @@ cosim_smoke: sar_logic in d_cosim (Verilator) with an ideal sampled input, DAC a
 * 525 ns + 500 ns n (valid high, 50 ns) and is read at valid's falling edge.
 
 * --- Supplies and stimulus ---------------------------------------------------------
+.param vsup = {vddd}
 .param lsb = {2.4/256}
 vvddd vddd 0 {vddd}
 vvref vref 0 {vref}
@@ -120,5 +121,6 @@ end
 * The first sampling instant: sample's falling edge, expected at 125.05 ns + 0.64 ns.
 meas tran t_sample0 when v(sample)=0.9 fall=1
 echo failures = $&nfail
+rusage time
 .endc
 .end

@@ -88,5 +88,6 @@ echo "err_fall_lsb = $&ef"
 echo "err_rise_lsb = $&er"
 echo "err_lsb = $&err"
 echo "out7_err_lsb = $&oerr"
+rusage time
 .endc
 .end

@@ -24,4 +24,5 @@ for name, part in (("a", slice(0, 32)), ("b", slice(32, 64))):
     syspost.say(f"last_code_{name}", fit["last_code"])
 syspost.say("fit_err_lsb", max(fit["fit_err_lsb"] for fit in fits.values()))
 syspost.say("gain_err_pct", max((fit["gain_err_pct"] for fit in fits.values()), key=abs))
+syspost.say("cpu_s", syspost.cpu_seconds())
 syspost.say("cpu_s_per_us", syspost.cpu_per_us(SIMULATED_US))

@@ -12,6 +12,7 @@ logic_cells: the synthesised SAR logic at transistor level, 2 conversions agains
 
 .include ../spice/sar_logic_cells.spice
 
+.param vsup = {vddd}
 .param lsb = {2.4/256}
 vvddd vddd 0 {vddd}
 vvref vref 0 {vref}
@@ -56,7 +57,7 @@ ccmpf cmp 0 100f
 * The logic, on vddd and ground.
 xlogic clk rst_n cmp sample dacp_b7 dacp_b6 dacp_b5 dacp_b4 dacp_b3 dacp_b2 dacp_b1
 + dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vddd 0 sar_logic_cells
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vddd 0 sar_logic
 * Loads: 10 fF on each DAC output (a driver input and its wire, as in flow/sta.tcl), 5 fF on the
 * others.
 cl_p7 dacp_b7 0 10f

@@ -10,4 +10,5 @@ estimates = [v / LSB + 127.5 - code for v, code in zip(rows["input_v"], rows["co
 offset = sum(estimates) / len(estimates)
 syspost.say("offset_signed_lsb", offset)
 syspost.say("offset_lsb", abs(offset))
+syspost.say("cpu_s", syspost.cpu_seconds())
 syspost.say("cpu_s_per_us", syspost.cpu_per_us(4.16))

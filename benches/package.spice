@@ -1,13 +1,32 @@
-* Package: the specification's test equipment (the architecture, Bench conditions), not product.
-* Each supply pin reaches the die through 0.1 Ohm + 1 nH; each supply pad carries 1 pF to die vss.
-* One shared vss pin. Bench side: vdda_b, vddd_b, and bench ground 0 for vss.
-.subckt package vdda_b vddd_b vdda vddd vss
-rpa vdda_b pa 0.1
-lpa pa vdda 1n
-cpa vdda vss 1p
-rpd vddd_b pd 0.1
-lpd pd vddd 1n
-cpd vddd vss 1p
-rps 0 ps 0.1
-lps ps vss 1n
+* ---------------------------------------------------------------------------------------------
+* package.spice: package model of the supply and reference pins
+* ---------------------------------------------------------------------------------------------
+* Test equipment, not product. Every pin is 0.1 Ohm + 1 nH in series; each supply and reference
+* pad carries 1 pF to die vss. The bench reference's return (its ground, vrefn_b) reaches die vrefn
+* through its own pin; bench ground 0 reaches die vss through the one shared vss pin.
+.subckt package vdda_b vddd_b vref_b vrefn_b vdda vddd vref vrefn vss
+
+* analog supply
+rpa vdda_b pa    0.1
+lpa pa     vdda  1n
+cpa vdda   vss   1p
+
+* digital supply
+rpd vddd_b pd    0.1
+lpd pd     vddd  1n
+cpd vddd   vss   1p
+
+* reference
+rpr vref_b pr    0.1
+lpr pr     vref  1n
+cpr vref   vss   1p
+
+* reference return
+rpn vrefn_b pn   0.1
+lpn pn      vrefn 1n
+cpn vrefn   vss  1p
+
+* shared ground
+rps 0      ps    0.1
+lps ps     vss   1n
 .ends package

@@ -13,10 +13,6 @@ power: supply and reference power at 2 MS/s, logic as kit cells at transistor le
 .param t_slow = 1
 .include frame.spice
 .include ../spice/sar_logic_cells.spice
-xlogic clk rst_n cmp sample dacp_b7 dacp_b6 dacp_b5 dacp_b4 dacp_b3 dacp_b2 dacp_b1
-+ dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vddd vss sar_logic_cells
-.include dout_code.spice
 .func conv(t) {floor(max(t - 101n, 0) / 500n)}
 .func pick(i) {i < 0.5 ? 20 : i < 1.5 ? 100 : i < 2.5 ? 160 : 240}
 .func centre(c) {(c + 0.5 - 128) * 2.4 / 256}
@@ -28,7 +24,7 @@ tran 0.5n 2.21u
 rusage time
 let pa = v(vdda_b) * (v(vdda_b) - v(xpkg.pa)) / 0.1
 let pd = v(vddd_b) * (v(vddd_b) - v(xpkg.pd)) / 0.1
-let pr = -v(vref, vrefn) * i(vrefp)
+let pr = -v(vref_b) * i(vrefb)
 meas tran vdda_w avg pa from=200n to=2200n
 meas tran vddd_w avg pd from=200n to=2200n
 meas tran vref_w avg pr from=200n to=2200n

@@ -16,7 +16,7 @@ ripple: 100 mV pp 1 MHz on both supplies with the aggressor running, mid-scale c
 .param t_slow = 1
 .include frame.spice
 .include logic_cosim.spice
-xagg vddd vss aggressor td=655n
+xagg vddd vss aggressor td=655n vhigh={vsup}
 vinp ain_p 0 dc {0.9 + 0.5 * 4.6875m}
 vinn ain_n 0 dc {0.9 - 0.5 * 4.6875m}
 

@@ -29,7 +29,7 @@ bvn ain_n 0 v = 0.9 - 0.5 * centre(pick(which(time)))
 .control
 tran 1n 29.2u
 rusage time
-let vtop = v(topp) - v(topn)
+let vtop = v(top_p) - v(top_n)
 let i = 0
 echo "conv strobe fast_v slow_v code" > strobes.txt
 while i < 6

@@ -13,4 +13,5 @@ syspost.say("worst_conv", rows["conv"][worst])
 syspost.say("worst_bit", 7 - rows["strobe"][worst])
 for i in range(6):
     syspost.say(f"code{i}", rows["code"][8 * i])
+syspost.say("cpu_s", syspost.cpu_seconds())
 syspost.say("cpu_s_per_us", syspost.cpu_per_us(29.2))

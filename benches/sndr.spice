@@ -4,5 +4,5 @@ sndr: 32-point coherent full-scale sine at 7/32 of fs, aggressor running (row sn
 * sndr_db, sfdr_db, enob, the codes, how many samples sit at 0 or 255 (design review R1), and the
 * CPU time; the deck prints the measured sampling delay t_sample_delay_ns (design review R6).
 .include sndr_record.spice
-xagg vddd vss aggressor
+xagg vddd vss aggressor vhigh={vsup}
 .end

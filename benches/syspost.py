@@ -42,13 +42,18 @@ def table(name="codes.txt"):
     return columns
 
 
-def cpu_per_us(simulated_us):
-    """CPU seconds of the transient per simulated microsecond, from run.log."""
+def cpu_seconds():
+    """CPU seconds of the deck's analyses, from the last `rusage time` in run.log."""
     log = folder() / "run.log"
     found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace")) if log.exists() else []
     if not found:
-        raise SystemExit(f"post: no 'Total analysis time' in {log}: the deck needs `rusage time` after tran")
-    return float(found[-1]) / simulated_us
+        raise SystemExit(f"post: no 'Total analysis time' in {log}: the deck needs `rusage time` after its analyses")
+    return float(found[-1])
+
+
+def cpu_per_us(simulated_us):
+    """CPU seconds of the transient per simulated microsecond, from run.log."""
+    return cpu_seconds() / simulated_us
 
 
 def say(name, value):

@@ -81,9 +81,9 @@ def main(jpath, kit, out):
         f.write("* run by flow/synth.sh (make synth); do not edit. Pin order of each cell from the kit's\n")
         f.write("* sky130_fd_sc_hd.spice; the runner supplies those cells.\n")
         f.write(f"* {total} cells: " + ", ".join(f"{n} {t.replace('sky130_fd_sc_hd__', '')}" for t, n in sorted(count.items())) + "\n")
-        f.write(f".subckt sar_logic_cells {' '.join(order)} vpwr vgnd\n")
+        f.write(f".subckt sar_logic {' '.join(order)} vpwr vgnd\n")
         f.write("\n".join(lines) + "\n")
-        f.write(".ends sar_logic_cells\n")
+        f.write(".ends sar_logic\n")
     print(f"cells = {total}")
 
 

@@ -18,8 +18,7 @@
 * dnwell, same nfet_01v8 model), the p-well tied to vrefn and the deep n-well to vref. This keeps
 * die-vss bounce off the drivers entirely (R2). Not in this netlist: the p-well/deep-n-well diode
 * (vrefn-vref, reverse biased 1.2 V) and the deep-n-well/substrate diode (vref-vss), which need
-* the layout's areas and a vss port. If the lead prefers a plain p-well on die vss, the port
-* list needs vss added.
+* the layout's areas and a vss port.
 * Junction geometry: 0.29 um diffusions, drains (out) on the inner diffusions for nf > 1.
 .subckt dac_driver in7 in6 in5 in4 in3 in2 in1 out7 out6 out5 out4 out3 out2 out1 vref vrefn
 * bit 7: load 128 units in series with the other 126 (63.5 Cu, ~1.49 pF at ss); PMOS width drv_wp7 from the

@@ -1,25 +1,53 @@
-* sar_core: the analog top of scarp-telem (the architecture, Blocks and ports). Not a leaf cell:
-* signoff supplies the leaves, and the benches .include this level.
-*
-* Ports: the architecture's, plus topp and topn, the two top plates, brought out as the benches'
-* access points (probes, and the coupling of the injected comparator noise; nothing drives them in
-* the product).
-*
-* Signal path: vinp/vinn -> tgate -> top plates (cdac) -> strongarm -> sr_latch -> cmp.
-* The bottom plates are driven from vref/vrefn by dac_driver, whose inputs are the logic's
-* dacp_b/dacn_b (active low: 0 puts a plate at vref). clock_buffer makes the comparator's strobe from
-* clk and the tgates' gate pair from the logic's sample, on vdda.
-* Polarity: strongarm outp falls when v(topp) > v(topn); outp -> s_b sets q, so cmp = 1 then.
+* ---------------------------------------------------------------------------------------------
+* sar_core.spice: analog top of scarp-telem
+* ---------------------------------------------------------------------------------------------
+* Not a leaf cell: signoff supplies the leaves, and spice/scarp_telem.spice includes this level.
+* Polarity: strongarm outp falls when v(top_p) > v(top_n); outp sets the latch, so cmp = 1 then.
+* The top plates are the nets top_p and top_n; a testbench reaches them with `.global top_p top_n`
+* (the names are unique to this cell, so no subcircuit port takes them).
 .subckt sar_core vinp vinn vref vrefn clk sample
 + dacp_b7 dacp_b6 dacp_b5 dacp_b4 dacp_b3 dacp_b2 dacp_b1
 + dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1
-+ cmp vdda vss topp topn
++ cmp vdda vss
+
+* ---- blocks ---------------------------------------------------------------------------------
 xclk  clk sample strobe en en_b vdda vss clock_buffer
-xtgp  vinp topp en en_b vdda vss tgate
-xtgn  vinn topn en en_b vdda vss tgate
-xdac  topp topn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn7 bn6 bn5 bn4 bn3 bn2 bn1 vrefn cdac
+xtgp  vinp top_p en en_b vdda vss tgate
+xtgn  vinn top_n en en_b vdda vss tgate
+xdac  top_p top_n bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn7 bn6 bn5 bn4 bn3 bn2 bn1 vrefn cdac
 xdrvp dacp_b7 dacp_b6 dacp_b5 dacp_b4 dacp_b3 dacp_b2 dacp_b1 bp7 bp6 bp5 bp4 bp3 bp2 bp1 vref vrefn dac_driver
 xdrvn dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1 bn7 bn6 bn5 bn4 bn3 bn2 bn1 vref vrefn dac_driver
-xcmp  topp topn strobe outp outn vdda vss strongarm
+xcmp  top_p top_n strobe outp outn vdda vss strongarm
 xsr   outp outn cmp cmp_b vdda vss sr_latch
+
+* ---- estimated wire loads -------------------------------------------------------------------
+* Routes between the blocks, length x capacitance per um to substrate from the kit's Magic tech
+* file (area + two fringes): met1 0.14 um wide 0.085 fF/um, met2 0.14 um wide 0.078 fF/um,
+* met4 0.3 um wide 0.076 fF/um. Routes inside the array are the array's own (its extraction).
+* top plates: array edge to switch and comparator, 30 um of met4
+cwtp top_p vss 2.3f
+cwtn top_n vss 2.3f
+* bottom plates: driver to array edge, 40 um of met2 each
+cwp7 bp7 vss 3.1f
+cwp6 bp6 vss 3.1f
+cwp5 bp5 vss 3.1f
+cwp4 bp4 vss 3.1f
+cwp3 bp3 vss 3.1f
+cwp2 bp2 vss 3.1f
+cwp1 bp1 vss 3.1f
+cwn7 bn7 vss 3.1f
+cwn6 bn6 vss 3.1f
+cwn5 bn5 vss 3.1f
+cwn4 bn4 vss 3.1f
+cwn3 bn3 vss 3.1f
+cwn2 bn2 vss 3.1f
+cwn1 bn1 vss 3.1f
+* comparator outputs: strongarm to latch, 10 um of met1
+cwop outp vss 0.85f
+cwon outn vss 0.85f
+* strobe: clock buffer to the strongarm, 20 um of met1
+cwst strobe vss 1.7f
+* switch gates: clock buffer to both switches, one each side of the array, 60 um of met2
+cwen en   vss 4.7f
+cweb en_b vss 4.7f
 .ends sar_core
