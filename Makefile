@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 
 SETUP := build/.setup
 
-.PHONY: all setup tables size tran test pytest signoff clean
+.PHONY: all setup tables size tran array pex crossings test pytest signoff clean
 all: tran
 
 # Python packages, once (the interpreter is the one on PATH, as the benches' post scripts use).
@@ -37,14 +37,39 @@ include mk/logic.mk
 # codes, SNDR and sampling delay. CORNER takes a process (tt, ss, ff: ss and ff run their cold
 # corner) or a corner name; TEMP and VDD move it, and the logic's rail follows VDD in the decks.
 TRAN_CORNER = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss ff,$(CORNER)),$(CORNER)_cold,tt))
-tran: $(SETUP) cosim
+TRAN_DIR    = build/run/tran-$(CORNER)$(if $(TEMP),-$(TEMP)C)$(if $(VDD),-$(VDD)V)
+tran: $(SETUP) cosim array
 	signoff sim signoff/scarp_telem.toml sndr --corner $(TRAN_CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
-	  $(if $(VDD),--at vdd=$(VDD)) -j 1 --out build/run/tran-$(CORNER)$(if $(TEMP),-$(TEMP)C)$(if $(VDD),-$(VDD)V)
+	  $(if $(VDD),--at vdd=$(VDD)) -j 1 --out $(TRAN_DIR)
+	@grep -h '^# codes' $(TRAN_DIR)/spec/sndr/*/post.log
+
+# ---- the drawn CDAC ----------------------------------------------------------------------------
+# array: its GDS and Magic's full-rule DRC. pex: the match of the layout with spice/cdac.spice, the
+# capacitance-only extraction build/extracted/cdac.spice, and its top-plate parasitic and bit
+# weights at tt.
+CDAC_GDS := build/layout/cdac.gds
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+array: $(SETUP)
+	$(PYTHON) layout/cdac.py --out $(CDAC_GDS)
+	CDAC_GDS=$(CDAC_GDS) $(MAGIC) layout/drc.tcl > build/layout/drc.log 2>&1; status=$$?; \
+	  grep '^drc' build/layout/drc.log; exit $$status
+
+pex: array
+	signoff extract signoff/cdac.toml cdac
+	signoff sim signoff/cdac.toml cdac_ct --corner tt -j 1 --out build/pex
+
+# ---- outside CI -------------------------------------------------------------------------------
+# crossings: the blocks' short benches at the crossed corners of signoff/crossings.toml; writes
+# doc/crossings.md.
+crossings: $(SETUP) cosim array
+	$(PYTHON) tools/crossings.py
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP) cosim
+signoff: $(SETUP) cosim array
+	signoff run signoff/cdac.toml
 	signoff run signoff/scarp_telem.toml
 
 test: pytest rtl-test signoff

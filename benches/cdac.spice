@@ -1,15 +1,21 @@
-cdac bench: each bit's capacitance against 2^k unit capacitances, both sides
-* The generated array (spice/cdac.spice) alone. Top plates driven with 1 V AC at 1 MHz, every
-* bottom plate held at 0 V by its own source: the current in bit k's source is j*w*C_k.
-* Cu is the mean unit of that side, C_T / 254, with C_T the side's total (no Cp here).
-* Prints cu_ff (side P), cun_ff (side N), ct_ff (side P total), ctn_ff, bit_err_max_pct (largest
-* |C_k / (2^k Cu) - 1| in percent over k = 7..1 and both sides; the kit's `mult` trap of the
-* design review, R4, would show here as ~99 %), and per bit bitK_err_pct (side P) and bitKn_err_pct
-* (side N) with signs. With a seed (the kit's mismatch models) these are one sample; the kit's
-* unit sigma 0.47 %*um/sqrt(area) gives the expected spread, printed as bitK_sigma_kit_pct.
+* ---------------------------------------------------------------------------------------------
+* cdac.spice: bit weights and mismatch of the two arrays
+* ---------------------------------------------------------------------------------------------
+* Bit k's decision moves one side's top plate by C_k vref / C_T, 2^k Cu vref / C_T when ideal, and
+* its weight in the differential code is the sum of both sides' steps. With C_T = 254 Cu (the mean
+* unit Cu of each side; the top-plate parasitic would add at most 2 Cu) and 1 LSB = 2 vref / 256,
+*     err_lsb_k = (128 / 254) * ((C_kp / Cu_p - 2^k) + (C_kn / Cu_n - 2^k)).
+* The 127/128 transition's code width less 1 LSB is then (err_lsb_7 - sum of err_lsb_6..1) / 2.
+* A relative bit error e_k = C_k / (2^k Cu) - 1 has sigma_u * sqrt((1 - 2^k/254) / 2^k) for a unit
+* sigma sigma_u, so each sample gives sigma_u from its fourteen bits (pooled) and from bit 1 alone
+* (unit_b1_pct, whose sigma over the samples is sigma_u).
 
+* ---- sources ---------------------------------------------------------------------------------
+* top plates, 1 V AC
 vtp topp 0 dc 0.9 ac 1
 vtn topn 0 dc 0.9 ac 1
+
+* bottom plates at AC ground, one ammeter a bit
 vp7 bp7 0 0
 vp6 bp6 0 0
 vp5 bp5 0 0
@@ -24,12 +30,19 @@ vn4 bn4 0 0
 vn3 bn3 0 0
 vn2 bn2 0 0
 vn1 bn1 0 0
+
+* dummy ring
 vvrefn vrefn 0 0
+
+* ---- device under test -----------------------------------------------------------------------
 xdac topp topn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn7 bn6 bn5 bn4 bn3 bn2 bn1 vrefn cdac
 
+* ---- control ---------------------------------------------------------------------------------
 .control
 set noaskquit
 ac lin 1 1e6 1e6
+
+* bit capacitances
 let w = 2*pi*1e6
 let cp = vector(8)
 let cn = vector(8)
@@ -49,6 +62,8 @@ let cn[2] = abs(imag(i(vn2)))/w
 let cn[1] = abs(imag(i(vn1)))/w
 let cp[0] = 0
 let cn[0] = 0
+
+* unit and totals
 let ctp = cp[7]+cp[6]+cp[5]+cp[4]+cp[3]+cp[2]+cp[1]
 let ctn = cn[7]+cn[6]+cn[5]+cn[4]+cn[3]+cn[2]+cn[1]
 let cup = ctp/254
@@ -61,29 +76,54 @@ echo "cu_ff = $&cup_ff"
 echo "cun_ff = $&cun_ff"
 echo "ct_ff = $&ctp_ff"
 echo "ctn_ff = $&ctn_ff"
-* errmax starts negative: if no bit is computed it stays -1, which fails a max limit
+
+* bit errors
+* The maxima start at -1 so that a bench that computed no bit fails its max rows.
 let errmax = -1
-* kit unit sigma in percent at tt, from the model's effective unit side w + dw = 3.15 um
-let sigu = 0.47/3.15
+let lsbmax = -1
+let elsb = vector(8)
+let s2 = 0
 let k = 7
 while k > 0
-  let ep = 100*(cp[k]/(2^k*cup) - 1)
-  let en = 100*(cn[k]/(2^k*cun) - 1)
+  let dp = cp[k]/cup - 2^k
+  let dn = cn[k]/cun - 2^k
+  let ep = 100*dp/2^k
+  let en = 100*dn/2^k
+  let elsb[k] = 128/254*(dp + dn)
+  let el = elsb[k]
+  let s2 = s2 + (dp^2 + dn^2)/(2^k*(1 - 2^k/254))
   if abs(ep) > errmax
     let errmax = abs(ep)
   end
   if abs(en) > errmax
     let errmax = abs(en)
   end
+  if abs(el) > lsbmax
+    let lsbmax = abs(el)
+  end
   echo -n "bit$&k"
   echo "_err_pct = $&ep"
   echo -n "bit$&k"
   echo "n_err_pct = $&en"
-  let sk = sigu*sqrt((1 - 2^k/254)/2^k)
   echo -n "bit$&k"
-  echo "_sigma_kit_pct = $&sk"
+  echo "_err_lsb = $&el"
   let k = k - 1
 end
 echo "bit_err_max_pct = $&errmax"
+echo "bit_err_max_lsb = $&lsbmax"
+
+* mid-scale code width
+let dnl_mid = (elsb[7] - (elsb[6]+elsb[5]+elsb[4]+elsb[3]+elsb[2]+elsb[1]))/2
+echo "dnl_mid_lsb = $&dnl_mid"
+
+* unit sigma: pooled over the bits, bit 1 alone, and the kit's
+* The kit's figure is 0.47 %*um over the root of the unit's area, the area read from Cu at the
+* typical 2.00 fF/um^2 (mismatch samples run at tt).
+let usig = 100*sqrt(s2/14)
+let ub1 = 100*((cp[1]/cup - 2) + (cn[1]/cun - 2))/2/sqrt(1 - 2/254)
+let ukit = 0.47/sqrt(cup_ff/2.0)
+echo "unit_sigma_pct = $&usig"
+echo "unit_b1_pct = $&ub1"
+echo "unit_sigma_kit_pct = $&ukit"
 .endc
 .end

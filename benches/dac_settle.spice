@@ -47,8 +47,8 @@ meas tran vf1 find v(topp) at=200n
 meas tran of1 find v(bp7) at=200n
 let th10 = vf1 + 0.1*(vf0 - vf1)
 let th01 = vf1 + 0.01*(vf0 - vf1)
-meas tran tf10 when v(topp)=$&th10 fall=1
-meas tran tf01 when v(topp)=$&th01 fall=1
+meas tran tf10 when v(topp)=$&th10 fall=1 td=19n
+meas tran tf01 when v(topp)=$&th01 fall=1 td=19n
 meas tran vf25 find v(topp) at=45n
 meas tran of25 find v(bp7) at=45n
 * rising step
@@ -57,8 +57,8 @@ meas tran vr1 find v(topp) at=400n
 meas tran or1 find v(bp7) at=400n
 let th10r = vr1 - 0.1*(vr1 - vr0)
 let th01r = vr1 - 0.01*(vr1 - vr0)
-meas tran tr10 when v(topp)=$&th10r rise=1
-meas tran tr01 when v(topp)=$&th01r rise=1
+meas tran tr10 when v(topp)=$&th10r rise=1 td=219n
+meas tran tr01 when v(topp)=$&th01r rise=1 td=219n
 meas tran vr25 find v(topp) at=245n
 meas tran or25 find v(bp7) at=245n
 let tauf = 1e9*(tf01 - tf10)/ln(10)
@@ -66,6 +66,13 @@ let taur = 1e9*(tr01 - tr10)/ln(10)
 let tau = tauf
 if taur > tauf
   let tau = taur
+end
+* a time constant that is not positive is a measurement that went wrong: fail the row
+if tauf <= 0
+  let tau = -1
+end
+if taur <= 0
+  let tau = -1
 end
 let step_v = vf0 - vf1
 let ef = abs(vf25 - vf1)/lsb

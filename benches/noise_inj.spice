@@ -15,8 +15,8 @@
 * flicker estimate over one record adds 0.16 mV in quadrature; 0.85 mV covers both within the
 * 0.94 mV (0.10 LSB) budget.
 .param sigma_inj_mv = 0.85
-* ct_ff: top plate a side at tt, 254.5 units of 19.845 fF (ctop bench, schematic)
-.param ct_ff        = 5051
+* ct_ff: top plate a side at tt, 255.35 units of 21.469 fF (ctop bench, extracted array)
+.param ct_ff        = 5482
 .param cc_ff        = 1
 .param tclk         = 50n
 .param drive        = {sigma_inj_mv * 1e-3 * (ct_ff + cc_ff) / cc_ff}

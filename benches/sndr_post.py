@@ -1,20 +1,51 @@
-"""sndr post script: SNDR, SFDR and ENOB of the 32-point record (scarp.spectrum_figures).
+"""sndr post script: SNDR, SFDR, ENOB and HD3 of the 32-point record (scarp).
 
-Prints sndr_db, sfdr_db, enob, clipped (samples at code 0 or 255: design review R1), each code,
-and the CPU time per simulated microsecond.
+Serves the sndr benches (codes.txt holds the converter's codes) and the track bench (codes.txt
+holds the held differential top plate, held_v, and array.txt the top plate's C_T in Cu; an ideal
+quantiser with the array's range, +-1.2 V * 256 Cu / C_T, turns the held samples into codes).
+Prints sndr_db, sfdr_db, enob, hd3_dbc, clipped (samples at code 0 or 255: design review R1), each
+code, and the CPU time per simulated microsecond; for the track bench also sndr_held_db and
+hd3_held_dbc (the same figures of the unquantised samples), the held samples' gain (gain_held,
+and gain_net with the array's range) and their lag behind the sampling instant (lag_ns).
 """
+
+import numpy as np
 
 import syspost
 from scarp import spectrum_figures
+from scarp.fft import harmonic_dbc
+
+LSB = 2.4 / 256
+CYCLES = 7
+FINE_STEPS = 2**12
+FINE_BITS = 21
 
 columns = syspost.table()
-codes = columns["code"]
+
+# held samples: an ideal quantiser, and 1/4096 LSB steps over +-256 LSB for the unquantised figures
+if "held_v" in columns:
+    held = np.array(columns["held_v"])
+    scale = syspost.table("array.txt")["ct_cu"][0] / 256
+    codes = [int(code) for code in np.clip(np.floor(held * scale / LSB + 128), 0, 255)]
+    fine = np.round(held / LSB * FINE_STEPS + 2 ** (FINE_BITS - 1))
+    syspost.say("sndr_held_db", spectrum_figures(fine, CYCLES, FINE_BITS)["sndr_db"])
+    syspost.say("hd3_held_dbc", harmonic_dbc(fine, CYCLES, 3, FINE_BITS))
+
+    # the held fundamental against the input's: gain, and lag behind the sampling instant
+    ratio = np.fft.rfft(held)[CYCLES] / np.fft.rfft(columns["input_v"])[CYCLES]
+    syspost.say("gain_held", abs(ratio))
+    syspost.say("gain_net", abs(ratio) * scale)
+    syspost.say("lag_ns", -np.angle(ratio) / (2 * np.pi * 437.5e3) * 1e9)
+else:
+    codes = columns["code"]
+
 if len(codes) != 32:
     raise SystemExit(f"post: the sndr record needs 32 conversions, codes.txt has {len(codes)}")
-figures = spectrum_figures(codes, 7)
+figures = spectrum_figures(codes, CYCLES)
 syspost.say("sndr_db", figures["sndr_db"])
 syspost.say("sfdr_db", figures["sfdr_db"])
 syspost.say("enob", figures["enob"])
+syspost.say("hd3_dbc", harmonic_dbc(codes, CYCLES, 3))
 syspost.say("clipped", sum(code in (0, 255) for code in codes))
 print("# codes: " + " ".join(map(str, codes)))
 syspost.say("cpu_s_per_us", syspost.cpu_per_us(16.16))

@@ -8,6 +8,7 @@ window is applied: with coherence none is needed, and a window would only spread
     noise + dist. P_nd = sum over bins 1..n/2 except k of the same, with the Nyquist bin once
     SNDR = 10 log10(P_s / P_nd);  ENOB = (SNDR - 1.76) / 6.02
     SFDR = 10 log10(P_s / largest other bin)
+    HDm  = 10 log10(P_m / P_s), P_m in the bin of m*cycles folded into 0..n/2
 The DC bin is left out (offset is not noise). Codes are taken as numbers; full scale is 2^bits codes
 peak to peak, so dBFS figures count from a full-scale sine of amplitude 2^(bits-1).
 """
@@ -56,3 +57,19 @@ def spur_below_fs_db(record, cycles, spur_bin, bits=8):
         raise RecordError(f"the spur bin {spur_bin} must be a bin of the record other than the input's")
     level = figures["bins_dbfs"][spur_bin]
     return math.inf if level == -math.inf else -level
+
+
+def harmonic_dbc(record, cycles, order, bits=8):
+    """Level of the input's harmonic of this order against the input, in dBc (negative)."""
+    figures = spectrum_figures(record, cycles, bits)
+    n = len(record)
+    if not (isinstance(order, (int, np.integer)) and order >= 2):
+        raise RecordError(f"a harmonic's order is a whole number of at least 2, not {order!r}")
+
+    # fold into the first Nyquist zone
+    spot = (order * cycles) % n
+    spot = min(spot, n - spot)
+    if spot in (0, cycles):
+        raise RecordError(f"harmonic {order} of {cycles} cycles in {n} samples falls on bin {spot}, the DC or the input bin")
+
+    return figures["bins_dbfs"][spot] - figures["signal_dbfs"]

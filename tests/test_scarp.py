@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 import scarp
-from scarp.fft import spur_below_fs_db
+from scarp.fft import harmonic_dbc, spur_below_fs_db
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -67,6 +67,17 @@ def test_spur_level():
     assert spur_below_fs_db(codes, k, spur) == pytest.approx(36.1, abs=0.5)
 
 
+def test_third_harmonic_of_known_records():
+    _, codes, _ = load("sine_hd3_4096")
+    assert harmonic_dbc(codes, 127, 3) == pytest.approx(-45.0, abs=0.5)
+
+    # the sndr record's third harmonic folds from bin 21 to bin 11; 16 bits keep quantisation out
+    phase = 2 * np.pi * 7 * np.arange(32) / 32 + np.pi / 32
+    amplitude = 30000.0
+    record = np.round(2**15 + amplitude * np.sin(phase) + amplitude * 10 ** (-52 / 20) * np.sin(3 * phase))
+    assert harmonic_dbc(record, 7, 3, bits=16) == pytest.approx(-52.0, abs=0.05)
+
+
 def bad(call, *args, match, **kwargs):
     with pytest.raises(scarp.RecordError, match=match):
         call(*args, **kwargs)
@@ -78,6 +89,8 @@ def test_bad_records_are_refused():
     bad(scarp.spectrum_figures, good[:31], 7, match="even length")
     bad(scarp.spectrum_figures, good, 8, match="not coherent")
     bad(scarp.spectrum_figures, good, 0, match="whole number")
+    bad(harmonic_dbc, good, 7, 1, match="at least 2")
+    bad(harmonic_dbc, good, 7, 33, match="input bin")
     bad(scarp.spectrum_figures, np.append(good[:-1], 256), 7, match="outside 0..255")
     bad(scarp.spectrum_figures, np.append(good[:-1], -1), 7, match="outside 0..255")
     bad(scarp.spectrum_figures, np.append(good[:-1], 3.5), 7, match="whole codes")

@@ -33,8 +33,9 @@ def deck(unit):
         "* architecture, Budgets); mismatch is then 0.47 %*um/sqrt(area) = "
         f"{0.47/((unit+0.15)):.3f} % a unit, inside the 1 % need.",
         "* c0 (MIM top plate) on topp/topn; c1 on the bit's bottom-plate net bpK/bnK.",
-        "* vrefn is for the layout's dummy ring (both plates on vrefn); the schematic has no dummies",
-        "* yet, so vrefn is not connected inside this subcircuit until the layout exists.",
+        "* vrefn is the layout's dummies (layout/cdac.py: a ring, a middle column and ten spare slots, both",
+        "* plates on vrefn). LVS drops them as shorted devices, so the schematic has none and vrefn",
+        "* connects nothing here; the extraction keeps them and their coupling to the other nets.",
         ".subckt cdac " + " ".join(ports),
     ]
     for side, top in (("p", "topp"), ("n", "topn")):

@@ -4,18 +4,29 @@
 The sizes that follow from a table are computed here, each from a target of the architecture's
 budgets; every other size in a block carries its own reason beside its device.
 
-- Sampling switch (tgate): the NMOS (nfet_01v8_lvt, L 0.15) and PMOS (pfet_01v8_lvt, L 0.4) in the
-  width ratio 2.8 : 1 (P : N), scaled until the switch's largest Ron over inputs 0.3..1.5 V, at
-  ss_cold and ss_hot (1.62 V), is at most 2.0 kOhm: 7 tau of the ~6 pF top plate at ss (MIM high)
-  then fit in ~85 ns of the ~95 ns that tracking spans (design review R5). The NMOS width is rounded
-  up to 0.5 um (two fingers), the PMOS follows the ratio.
-- DAC driver (dac_driver): bit 7's PMOS (pfet_01v8, L 0.15, source and n-well on vref) drives its
-  128 units in series with the other 126 units, 63.5 Cu, at the slow corners' Cu (cap high). Its
-  width makes tau = k * C / (g * W) <= 2.5 ns (the architecture's budget is 3 ns) with the smaller
-  of ss_cold's and ss_hot's on-conductance g; k = 1.4 is the large-signal factor between that
-  small-signal tau and the one the dac_settle bench measured for the rising plate at ss_cold
-  (2.01 ns against 1.42 ns). Rounded up to 2.5 um (one of four fingers). Bits 6..1 take the binary
-  fraction of it, at least the kit's minimum 0.42 um (every unit then sees about the same R*Cu).
+- Sampling switch (tgate): a track lags its input by Ron * C_T, and the part of Ron that is even
+  about the 0.9 V common mode is not cancelled by the differential pair, so it gives HD3. The lag
+  model here takes Ron(v) from the switch tables (8 um fingers), adds the bench's 50 Ohm, puts
+  the differential record's sine through C_T = 256 Cu at ss and reads the third harmonic of the
+  lag (it agrees with the track bench within 0.5 dB at ss_cold). The PMOS (pfet_01v8_lvt, L 0.4)
+  is fixed at 16.8 um: at ss_hot it leaks 1.24 nA of the 2 nA allowed, and its channel charge
+  sets most of the held gain at ff (track bench, ff_hot: 1.0084, and 1.007 with the array's
+  range), above which the record's peak samples clip. The NMOS (nfet_01v8_lvt, L 0.15) is the
+  narrowest, in 2 um steps, whose lag model reaches -50 dBc of HD3 at ss_cold and ss_hot with Ron
+  at most 2.0 kOhm over 0.3..1.5 V (7 tau of the ~6 pF top plate in the ~95 ns of tracking).
+  -50 dBc and not the architecture's -52: the model needs about 40 um of NMOS for -52, whose
+  b-side junction and channel charge raise the held gain at ff past the record's range.
+- DAC drivers (dac_driver): each bit's inverter drives its plate's load, the bit's units in series
+  with the rest of the array plus the plate's own wiring, which the drawn array's extraction gives
+  (build/extracted/cdac.spice, `make pex`: a plate's coupling to every net but the top plates).
+  At the slow corners (MIM high) that is 2.0 pF for bit 7 and, because every plate's met1 track
+  crosses the whole array, still 0.4 pF for bit 1. Each PMOS (pfet_01v8, L 0.15, source and
+  n-well on vref) and NMOS (nfet_01v8, L 0.15, gate at the logic's rail) is as wide as
+  tau = k * C / (g * W) <= 2.0 ns needs with the smaller of ss_cold's and ss_hot's conductance g,
+  at least the kit's minimum 0.42 um; k = 1.4 is the large-signal factor between that small-signal
+  tau and the one the dac_settle bench measured for the rising plate at ss_cold (2.01 ns against
+  1.42 ns), used for both devices. Widths are rounded up to 0.05 um; from 4 um on a device has two
+  fingers.
 
 Writes spice/sizes.spice (or the path given), which says it is generated. Run: python3 tools/size.py
 """
@@ -25,16 +36,24 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build/tables"
 SLOW = ["ss_cold", "ss_hot"]
+BITS = range(7, 0, -1)
 
 RON_TARGET = 2.0e3        # Ohm, the sampling switch at the slow corners
-TG_RATIO = 2.8            # PMOS width over NMOS width
-TAU_TARGET = 2.5e-9       # s, bit 7 at the slow corners
+HD3_TARGET = -50.0        # dBc, the lag model at the slow corners
+TG_WP = 16.8              # um, the switch's PMOS (fixed: see above)
+R_SOURCE = 50.0           # Ohm, the bench generator's
+F_IN = 437.5e3            # Hz, the sndr record's sine
+AMPLITUDE = 0.6           # V, each side
+TAU_TARGET = 2.0e-9       # s, every bottom plate at the slow corners
 LARGE_SIGNAL = 1.4        # measured tau over R*C (dac_settle, ss_cold, rising plate)
 CU_SLOW = 23.48e-15       # F, a 3 x 3 um cap_mim_m3_1 with the kit's high MIM (cdac bench, ss)
-C_BIT7 = 128 * 126 / 254 * CU_SLOW
+W_MIN = 0.42              # um, the kit's least width
+EXTRACTED = ROOT / "build/extracted/cdac.spice"
 
 
 def table(name):
@@ -45,39 +64,88 @@ def table(name):
         return [{key: float(value) for key, value in row.items()} for row in csv.DictReader(stream)]
 
 
-def ron_max(wn, wp, corner):
+def switch_conductance(corner):
+    """Input voltages and the conductance per um of the switch's NMOS and PMOS at one corner."""
     n = {round(r["vs"], 3): r["g_per_um"] for r in table(f"switch_nfet_01v8_lvt_{corner}")}
     p = {round(r["vs"], 3): r["g_per_um"] for r in table(f"switch_pfet_01v8_lvt_{corner}")}
-    return max(1 / (n[v] * wn + p[v] * wp) for v in n if v in p)
+    volts = sorted(v for v in n if v in p)
+    return np.array(volts), np.array([n[v] for v in volts]), np.array([p[v] for v in volts])
+
+
+def ron_max(wn, wp, corner):
+    _, gn, gp = switch_conductance(corner)
+    return float(np.max(1 / (gn * wn + gp * wp)))
+
+
+def hd3_lag(wn, wp, corner):
+    """HD3 in dBc of the differential lag of a tracked full-scale sine, over one period."""
+    volts, gn, gp = switch_conductance(corner)
+    phase = np.linspace(0, 2 * np.pi, 256, endpoint=False)
+
+    def ron(v):
+        return 1 / np.interp(v, volts, gn * wn + gp * wp) + R_SOURCE
+
+    # lag of each side, the two even parts adding in the difference
+    slope = 2 * np.pi * F_IN * AMPLITUDE * np.cos(phase)
+    lag = 256 * CU_SLOW * slope * (ron(0.9 + AMPLITUDE * np.sin(phase)) + ron(0.9 - AMPLITUDE * np.sin(phase)))
+    third = abs(np.fft.rfft(lag)[3]) * 2 / phase.size
+    return 20 * math.log10(third / (2 * AMPLITUDE))
 
 
 def tgate():
-    wn = 0.5
-    while max(ron_max(wn, TG_RATIO * wn, corner) for corner in SLOW) > RON_TARGET:
-        wn += 0.5
-    worst = max(ron_max(wn, TG_RATIO * wn, corner) for corner in SLOW)
-    return wn, round(TG_RATIO * wn, 3), worst
+    wn = 2.0
+    while max(hd3_lag(wn, TG_WP, c) for c in SLOW) > HD3_TARGET or max(ron_max(wn, TG_WP, c) for c in SLOW) > RON_TARGET:
+        wn += 2.0
+    hd3 = max(hd3_lag(wn, TG_WP, c) for c in SLOW)
+    return wn, TG_WP, hd3, max(ron_max(wn, TG_WP, c) for c in SLOW)
 
 
-def driver():
-    g = min(table(f"driver_{corner}")[0]["g_p_per_um"] for corner in SLOW)
-    width = LARGE_SIGNAL * C_BIT7 / (TAU_TARGET * g)
-    return math.ceil(width / 2.5) * 2.5, width, g
+def plate_loads():
+    """{bit: F} each P plate's load at the slow corners: its units in series with the rest, and its wiring."""
+    if not EXTRACTED.exists():
+        raise SystemExit(f"size: {EXTRACTED} is missing: run `make pex` first")
+    top, wiring = {k: 0.0 for k in BITS}, {k: 0.0 for k in BITS}
+    for line in EXTRACTED.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("Cw"):
+            for here, there in ((words[1], words[2]), (words[2], words[1])):
+                if here.startswith("bp") and here[2:].isdigit():
+                    bucket = top if there == "topp" else wiring
+                    bucket[int(here[2:])] += float(words[3])
+    bits = {k: 2**k * CU_SLOW + top[k] for k in BITS}
+    total = sum(bits.values())
+    return {k: bits[k] * (total - bits[k]) / total + wiring[k] for k in BITS}
+
+
+def drivers():
+    """{bit: (PMOS um, NMOS um, load F)}."""
+    gp = min(table(f"driver_{corner}")[0]["g_p_per_um"] for corner in SLOW)
+    gn = min(table(f"driver_{corner}")[0]["g_n_per_um"] for corner in SLOW)
+    sizes = {}
+    for k, load in plate_loads().items():
+        def width(g):
+            return max(W_MIN, math.ceil(LARGE_SIGNAL * load / (TAU_TARGET * g) / 0.05 - 1e-9) * 0.05)
+        sizes[k] = (width(gp), width(gn), load)
+    return sizes
 
 
 def main():
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "spice/sizes.spice"
-    wn, wp, worst = tgate()
-    wp7, exact, g = driver()
+    wn, wp, hd3, worst = tgate()
+    sizes = drivers()
     lines = [
         "* sizes: generated by tools/size.py (make size) from the sizing tables of tools/tables.py",
         "* (make tables); do not edit. The rules and their targets are in tools/size.py.",
-        f"* tgate: Ron max {worst:.0f} Ohm over 0.3..1.5 V at ss_cold and ss_hot (target {RON_TARGET:.0f})",
+        f"* tgate: lag-model HD3 {hd3:.1f} dBc (target {HD3_TARGET:g}), Ron max {worst:.0f} Ohm over 0.3..1.5 V",
+        f"* (target {RON_TARGET:.0f}), at ss_cold and ss_hot; PMOS fixed at {TG_WP:g} um",
         f".param tg_wn = {wn:g}",
         f".param tg_wp = {wp:g}",
-        f"* dac_driver bit 7 PMOS: {exact:.2f} um for tau {TAU_TARGET * 1e9:g} ns at g = {g * 1e6:.1f} uS/um, rounded up",
-        f".param drv_wp7 = {wp7:g}",
+        f"* dac_driver: tau {TAU_TARGET * 1e9:g} ns at the slow corners into each plate's extracted load",
     ]
+    for k, (wp, wn, load) in sizes.items():
+        lines += [f"* bit {k}: load {load * 1e15:.0f} fF",
+                  f".param drv_wp{k} = {wp:.2f}  drv_fp{k} = {1 if wp < 4 else 2}",
+                  f".param drv_wn{k} = {wn:.2f}  drv_fn{k} = {1 if wn < 4 else 2}"]
     out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

@@ -5,9 +5,11 @@ Tables (CSV in build/tables/, one per device, corner and kind):
 
 - gmid_DEVICE_CORNER_L.csv: a gm/ID table. Vgs swept 0..vdd at |Vds| = vdd/2, source and body at the
   rail, W = 1 um at the listed L: columns vgs, id_per_um (A/um), gm_id (1/V), gm_gds, cgg_per_um (F/um).
-- switch_DEVICE_CORNER.csv: conductance of a device of W = 1 um at the sampling switch's length used
+- switch_DEVICE_CORNER.csv: conductance per um of one 8 um finger at the sampling switch's length used
   as a switch, gate at the rail, Vds ~ 0, source swept 0.3..1.5 V with the body on its rail:
-  columns vs, g_per_um (S/um). The sampling switch is sized from these.
+  columns vs, g_per_um (S/um). The sampling switch is sized from these. Narrow lvt fingers have a
+  higher threshold (at 1 um the nfet_01v8_lvt conducts a third as much at 0.9 V, ss), and from
+  about 6 um on the conductance per um no longer depends on the finger's width.
 - driver_CORNER.csv: on-conductance per um of the DAC drivers' devices at L = 0.15, Vds ~ 0: the
   pfet_01v8 with source and n-well on vref (1.2 V) and gate at 0, the nfet_01v8 with source and body
   at 0 and gate at the logic's rail: columns g_p_per_um, g_n_per_um (S/um).
@@ -59,20 +61,22 @@ wrdata table.dat vgs id gmid gmgds cgg
 
 
 SWITCH_L = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.4}
+SWITCH_FINGER = 8
 
 
 def switch_deck(device):
     p = device.startswith("p")
     length = SWITCH_L[device]
-    return f"""* switch conductance of {device}, L = {length}
-xm1 d g s b sky130_fd_pr__{device} w=1 l={length} nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+    w = SWITCH_FINGER
+    return f"""* switch conductance of {device}, L = {length}, one finger of {w} um
+xm1 d g s b sky130_fd_pr__{device} w={w} l={length} nf=1 ad={w * 0.29:g} as={w * 0.29:g} pd={2 * w + 0.58:g} ps={2 * w + 0.58:g}
 vg g 0 {{{'0' if p else 'vdd'}}}
 vb b 0 {{{'vdd' if p else 0}}}
 vs s 0 0.3
 vd d s 1m
 .control
 dc vs 0.3 1.5 0.02
-let g = abs(i(vd)) / 1m
+let g = abs(i(vd)) / 1m / {w}
 wrdata table.dat v(s) g
 .endc
 """

@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------------------------------
+# drc.tcl: Magic full-rule DRC of the drawn cdac
+# ----------------------------------------------------------------------------------------------
+# Usage: CDAC_GDS=build/layout/cdac.gds magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/drc.tcl
+# Prints each rule with its count and "drc_errors = N"; exits 1 when N > 0.
+
+crashbackups stop
+drc off
+gds read $env(CDAC_GDS)
+load cdac
+select top cell
+expand
+
+# Full rules
+drc euclidean on
+drc style drc(full)
+box grow center 10um
+drc check
+drc catchup
+
+# Report
+set total 0
+foreach {why boxes} [drc listall why] {
+    set count [llength $boxes]
+    incr total $count
+    puts "drc: $count  $why"
+}
+puts "drc_errors = $total"
+if {$total > 0} { exit 1 }
+quit -noprompt
