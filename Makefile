@@ -3,6 +3,8 @@
 #   make test                         what CI runs: pytest, the RTL bench, the sign-off
 #   make tables; make size            sizing tables (ngspice) and the size include (Python)
 #   make cosim                        the SAR logic as a d_cosim library (Verilator through vlnggen)
+#   make array; make pex              the drawn CDAC: GDS and DRC; LVS, extraction and its C_T
+#   make crossings; make rsource      outside CI: the crossed corners, the largest source resistance
 
 PYTHON  ?= python3
 CORNER  ?= tt
@@ -14,7 +16,7 @@ export TMPDIR := /tmp
 
 SETUP := build/.setup
 
-.PHONY: all setup tables size tran array pex crossings test pytest signoff clean
+.PHONY: all setup tables size tran array pex crossings rsource test pytest signoff clean
 all: tran
 
 # Python packages, once (the interpreter is the one on PATH, as the benches' post scripts use).
@@ -65,7 +67,12 @@ pex: array
 crossings: $(SETUP) cosim array
 	$(PYTHON) tools/crossings.py
 
-pytest: $(SETUP)
+# rsource: the largest source resistance that tracks a full-scale step to 0.25 LSB, at the slow
+# corners; writes doc/rsource.md.
+rsource: $(SETUP) array
+	$(PYTHON) tools/rsource.py
+
+pytest: $(SETUP) pex
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(SETUP) cosim array

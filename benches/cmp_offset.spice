@@ -20,12 +20,13 @@ cmp_offset: offset of the comparator chain (clock_buffer, strongarm, sr_latch) f
 vddc vddc 0 {vdd}
 vddb vddb 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
-* sample from the SAR logic at vddd levels: falls 0.3 ns after the falling edge at 50 ns
-vsample sample 0 pulse({vddd} 0 50.3n 100p 100p 99.8n 200n)
+* sample from the SAR logic at vddd levels: tracking until 10.3 ns, then low for the whole run, so
+* the clock_buffer passes the three strobes (it holds the strobe low while sample is high)
+vsample sample 0 pulse({vddd} 0 10.3n 100p 100p 199.8n 400n)
 xcb clk sample strobe en en_b vddb 0 clock_buffer
-cen en 0 30f
-cenb en_b 0 30f
-* 30 fF a net: two lvt tgates of a few um each plus wiring (assumed until the tgate is sized)
+cen en 0 60f
+cenb en_b 0 130f
+* the switches' gates, as spice/clock_buffer.spice estimates them: en 60 fF, en_b 130 fF
 
 * inputs: 0.9 V common mode; before 50 ns the differential input is v(pre), after it v(trial)
 vcm cm 0 0.9

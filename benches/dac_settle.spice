@@ -1,11 +1,11 @@
 dac_settle bench: bit 7's driver into its 128 units, the rest of the array as the series load
 * First-cut figure for the settling budget (the architecture, Budgets: tau_DAC <= 3 ns at
 * ss_hot, 0.25 LSB inside 25 ns); the system settle bench with the package is separate.
-* The real array (spice/cdac.spice) with one dac_driver a side; the other bits' drivers hold
-* their plates on vrefn, so bit 7's current returns through them as in the converter. Top plates
-* carry an open tgate each (its b-side junctions) and 10 fF for the comparator input; no wiring
-* capacitance (the layout does not exist yet). Reference: ideal 1.2 V between vref and vrefn,
-* vrefn at bench ground; no package.
+* The array as the sign-off gives it (the drawn array's capacitance-only extraction, with its
+* plates' wiring) with one dac_driver a side; the other bits' drivers hold their plates on vrefn,
+* so bit 7's current returns through them as in the converter. Top plates carry an open tgate each
+* (its b-side junctions) and 10 fF for the comparator input; no wiring outside the array.
+* Reference: ideal 1.2 V between vref and vrefn, vrefn at bench ground; no package.
 * Sequence: tgates close on 0.9 V until 5 ns (bit 7 at vref, the SAMPLE pattern); in7 rises at
 * 20 ns (out7 to vrefn, topp falls ~0.6 V) and falls at 220 ns (out7 back to vref); 100 ps edges.
 * Prints tau_fall_ns and tau_rise_ns (topp's tail, (t at 1 % - t at 10 % of the step) / ln 10),

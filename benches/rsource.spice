@@ -8,8 +8,8 @@ rsource: largest source resistance that tracks a full-scale step to 0.25 LSB
 * (the top plates then sit at the common mode), sees the opposite full-scale input from 400 ns,
 * and at DONE (600 ns) gets back the SAMPLE pattern, which kicks its top plates out to the old
 * input, while its switches close. The error is the differential top plate less the input at the
-* clock edge that ends SAMPLE (700 ns), before the switches open. rsource_max_ohm interpolates
-* log(error) between the two copies around 0.25 LSB (2.34 mV).
+* clock edge that ends SAMPLE (700 ns), before the switches open. benches/rsource_post.py
+* interpolates log(error) between the two copies around 0.25 LSB (2.34 mV): rsource_max_ohm.
 
 * --- includes ------------------------------------------------------------------------------
 .include ../spice/sar_core.spice
@@ -92,32 +92,55 @@ let rs[4] = 1500
 let rs[5] = 2200
 let rs[6] = 3300
 let err = vector(7)
-let k = 1
-while k <= 7
-  let up = abs(v(xu$&k.xcore.top_p) - v(xu$&k.xcore.top_n) - v(up_p) + v(up_n))
-  let dn = abs(v(xd$&k.xcore.top_p) - v(xd$&k.xcore.top_n) - v(dn_p) + v(dn_n))
-  meas tran e_up find up at=700.05n
-  meas tran e_dn find dn at=700.05n
-  let err[k - 1] = 1e3 * max(e_up, e_dn)
-  let r_now = rs[k - 1]
-  let e_now = err[k - 1]
-  echo "err_r$&r_now""_mv = $&e_now"
+meas tran sup_p find v(up_p) at=700.05n
+meas tran sup_n find v(up_n) at=700.05n
+meas tran sdn_p find v(dn_p) at=700.05n
+meas tran sdn_n find v(dn_n) at=700.05n
+* each copy's top plates at the edge (written out: ngspice does not expand a variable inside a
+* node name)
+meas tran tup_p1 find v(xu1.xcore.top_p) at=700.05n
+meas tran tup_n1 find v(xu1.xcore.top_n) at=700.05n
+meas tran tdn_p1 find v(xd1.xcore.top_p) at=700.05n
+meas tran tdn_n1 find v(xd1.xcore.top_n) at=700.05n
+let err[0] = 1e3 * max(abs(tup_p1 - tup_n1 - sup_p + sup_n), abs(tdn_p1 - tdn_n1 - sdn_p + sdn_n))
+meas tran tup_p2 find v(xu2.xcore.top_p) at=700.05n
+meas tran tup_n2 find v(xu2.xcore.top_n) at=700.05n
+meas tran tdn_p2 find v(xd2.xcore.top_p) at=700.05n
+meas tran tdn_n2 find v(xd2.xcore.top_n) at=700.05n
+let err[1] = 1e3 * max(abs(tup_p2 - tup_n2 - sup_p + sup_n), abs(tdn_p2 - tdn_n2 - sdn_p + sdn_n))
+meas tran tup_p3 find v(xu3.xcore.top_p) at=700.05n
+meas tran tup_n3 find v(xu3.xcore.top_n) at=700.05n
+meas tran tdn_p3 find v(xd3.xcore.top_p) at=700.05n
+meas tran tdn_n3 find v(xd3.xcore.top_n) at=700.05n
+let err[2] = 1e3 * max(abs(tup_p3 - tup_n3 - sup_p + sup_n), abs(tdn_p3 - tdn_n3 - sdn_p + sdn_n))
+meas tran tup_p4 find v(xu4.xcore.top_p) at=700.05n
+meas tran tup_n4 find v(xu4.xcore.top_n) at=700.05n
+meas tran tdn_p4 find v(xd4.xcore.top_p) at=700.05n
+meas tran tdn_n4 find v(xd4.xcore.top_n) at=700.05n
+let err[3] = 1e3 * max(abs(tup_p4 - tup_n4 - sup_p + sup_n), abs(tdn_p4 - tdn_n4 - sdn_p + sdn_n))
+meas tran tup_p5 find v(xu5.xcore.top_p) at=700.05n
+meas tran tup_n5 find v(xu5.xcore.top_n) at=700.05n
+meas tran tdn_p5 find v(xd5.xcore.top_p) at=700.05n
+meas tran tdn_n5 find v(xd5.xcore.top_n) at=700.05n
+let err[4] = 1e3 * max(abs(tup_p5 - tup_n5 - sup_p + sup_n), abs(tdn_p5 - tdn_n5 - sdn_p + sdn_n))
+meas tran tup_p6 find v(xu6.xcore.top_p) at=700.05n
+meas tran tup_n6 find v(xu6.xcore.top_n) at=700.05n
+meas tran tdn_p6 find v(xd6.xcore.top_p) at=700.05n
+meas tran tdn_n6 find v(xd6.xcore.top_n) at=700.05n
+let err[5] = 1e3 * max(abs(tup_p6 - tup_n6 - sup_p + sup_n), abs(tdn_p6 - tdn_n6 - sdn_p + sdn_n))
+meas tran tup_p7 find v(xu7.xcore.top_p) at=700.05n
+meas tran tup_n7 find v(xu7.xcore.top_n) at=700.05n
+meas tran tdn_p7 find v(xd7.xcore.top_p) at=700.05n
+meas tran tdn_n7 find v(xd7.xcore.top_n) at=700.05n
+let err[6] = 1e3 * max(abs(tup_p7 - tup_n7 - sup_p + sup_n), abs(tdn_p7 - tdn_n7 - sdn_p + sdn_n))
+let k = 0
+while k < 7
+  let r_now = rs[k]
+  let e_now = err[k]
+  echo -n "err_r$&r_now"
+  echo "_mv = $&e_now"
   let k = k + 1
 end
 
-* crossing of 0.25 LSB, log(error) linear in rs
-let limit = 0.25 * 9.375
-let rmax = 0
-let k = 1
-while k < 7
-  if err[k - 1] <= limit
-    if err[k] > limit
-      let rmax = rs[k - 1] + (rs[k] - rs[k - 1]) * ln(limit / err[k - 1]) / ln(err[k] / err[k - 1])
-    end
-  end
-  let k = k + 1
-end
-echo "err_limit_mv = $&limit"
-echo "rsource_max_ohm = $&rmax"
 .endc
 .end

@@ -1,10 +1,10 @@
 # Design failures
 
 Each failure met while designing scarp-telem, with its cause and its fix. Newest at the bottom of
-each section. The figures in these notes come from runs by hand while designing (tools/rundeck.py on
-the bench a note names, or a scratch deck where it says so), before the sign-off runs; their logs
-were not kept and they were not run again. The figures that count are the sign-off's (README,
-Results, which names its run).
+each section. The figures in these notes come from runs by hand while designing (the bench a note
+names through `signoff sim` at one corner, earlier through a runner script that the project has
+since removed, or a scratch deck where it says so), before the sign-off runs; their logs were not
+kept. The figures that count are the sign-off's (README, Results, which names its run).
 
 ## Comparator, latch, clock buffer
 
@@ -24,6 +24,12 @@ Results, which names its run).
   as both outputs fall together (the delay is now taken when they are vdd/2 apart); a level
   pattern's repeat landed on a sample instant (moved into mid-reset, and the post script fails on
   unequal counts); the delay run failed at a 7.3 mV offset (now measured about the flip point).
+- **The comparator's reset at the sampling edge moved the held top plates.** Cause: the strobe
+  followed the clock while the switches tracked, so the comparator evaluated in the last half cycle
+  of tracking and reset at the sampling edge, and its input pair's channel charge, which follows the
+  input, landed on the just-opened top plates (held gain 1.0091 at ff_hot, track bench). Fix: the
+  clock buffer's strobe is NOR(not clk, sample), low while tracking (1.0077); cmp_offset's sample
+  now falls before its first strobe.
 
 ## Sampling switch, array, drivers (tgate, cdac, dac_driver, decap)
 
@@ -37,6 +43,34 @@ Results, which names its run).
   `"bit$&k""_err"` printed literal quotes. Fix: explicit additions, and `echo -n` then `echo`.
 - **A MOS-capacitor sizing deck read 0.19 fF/um^2.** Cause: the gate was wired as the drain (the pin
   order is d g s b). Fix: gate on its own node: 7.95 fF/um^2.
+- **HD3 at the slow corners (design review F1): 43.05 dB at ss_cold.** Cause: the switch's on-resistance
+  changes with the input, so the tracked input lags by an input-dependent time; its even part gives
+  HD3 in the differential record. Fix, over several tries (each bench at one corner): both devices
+  lvt, two fingers with the top plate on the shared middle diffusion, the PMOS at L 0.4 (leakage),
+  widths from a lag model on the switch tables (tools/size.py). 22/16.8 um gave 47.51 dB at ss_cold.
+- **Wider switches clipped the record at the fast corners: 46.88 dB at ff_hot** (22/16.8 um). Cause:
+  the switches' channel charge and junctions raise the held gain (gain_net 1.0089 at ff_hot, track
+  bench), and the record's peak samples, 99.5 % of full scale, then read 255 and 0 too early.
+  Tries: slower en edges (1.008, no help); a narrower PMOS (22/12 um: 1.0070 at ff_hot but 43.6 dB
+  at ss_cold, the PMOS carrying the upper inputs there); gating the strobe while tracking (below:
+  1.0091 to 1.0077); the NMOS at 18 um, the widest that stays out of clipping at ff_hot (1.0081;
+  20 um gives 1.0085 and clips). Fix: the gated strobe and 18/16.8 um: 47.2 to 48.6 dB at the five
+  corners (sndr bench, each corner once).
+- **C_T at ff_hot 256.09 Cu against 256** (ctop bench, 22/16.8 um). Cause: the switch's b-side
+  junction and overlap. Fix: the 18 um NMOS above: 255.97 Cu.
+- **The extracted array's bottom plates settled to 1.32 LSB at the slow corners.** Cause: each
+  plate's met1 track crosses the whole array, so even bit 1 carries 0.4 pF of wiring, against the
+  schematic's few fF, and the drivers had been sized for the units alone. Fix: each bit's driver
+  sized from its plate's extracted load for tau 2 ns (tools/size.py): 0.0037 LSB at ss_cold,
+  0.027 LSB at ss_hot (settle bench).
+- **The dac_settle bench measured the wrong edge.** Cause: its td put the trigger before the step it
+  meant. Fix: the trigger follows the step (tau 1.83 ns at ss_cold).
+- **First drafts of the drawn array failed their checks**, each fixed in layout/cdac.py: top plates
+  strapped on met4 over the array gave a top-plate parasitic of 1.9 Cu (now one met4 sheet over the
+  units, clear of the dummies: 0.76 Cu); a bn7 via landed on the dummies' vrefn plate, a short that
+  LVS found; met4 spacing at the sheet's corners (met4.5b in Magic's DRC); and the sheet's edge over
+  an edge unit gave that unit less coupling to its own plate than an inner one (the sheet now
+  reaches 0.45 um past an outer edge, within 0.03 %).
 
 ## SAR logic, its bench, cosim and synthesis
 
@@ -83,3 +117,15 @@ Results, which names its run).
 - **dcl stopped at 1.65 us with "timestep too small" on node vss.** Cause: the kT/C sources'
   breakpoints (every 500 ns from 150 ns) fell on the clock's falling edges, and two breakpoints a
   rounding error apart stopped the step control. Fix: the draws change at 162.5 ns + i*500 ns.
+- **The sndr record at tt stopped with "timestep too small" at 14.2006 us** (conversion 28's
+  sampling edge, on the aggressor's head source), 22/16.8 um switches. Not mended at its cause:
+  with the gated strobe the record ran through at tt three times (as it was, and with maxord=2 or
+  rshunt=1e12 added), and the frame's options are unchanged.
+- **The bottom plates leave the reference by 440 to 490 mV in the sndr record** (row plate_range,
+  limit 100 mV, design review F7). The noise injection's instant steps are gone (0.1 ns edge
+  filter), but this excursion is the conversion's own: when a bit's plate switches, the top plate
+  steps, and every held plate, tied to the top plate by its units and to its driver by that
+  driver's on-resistance, follows the step until its driver pulls it back within a tau. The
+  drivers are sized for one tau on every plate, so a held plate moves by nearly the top plate's
+  step. Try 1: the drivers resized for the extracted loads (485 to 460 mV at ss_cold). The row
+  stays in signoff/pending with its best figure.
