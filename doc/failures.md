@@ -127,5 +127,20 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   steps, and every held plate, tied to the top plate by its units and to its driver by that
   driver's on-resistance, follows the step until its driver pulls it back within a tau. The
   drivers are sized for one tau on every plate, so a held plate moves by nearly the top plate's
-  step. Try 1: the drivers resized for the extracted loads (485 to 460 mV at ss_cold). The row
-  stays in signoff/pending with its best figure.
+  step. Try 1: the drivers resized for the extracted loads (485 to 460 mV at ss_cold). Try 2: the
+  gated strobe and the 18 um switch NMOS (no change). Try 3, hand runs at tt on a copy of the sndr
+  bench's tt deck cut to its first 3.2 us (412 mV there as built; logs not kept): the largest
+  excursions come at the edge into DONE, where bit 7 returns to vref through its PMOS (gate drive
+  1.2 V) while bits 6 to 4 fall to vrefn through their NMOS (1.8 V); the falls lead, the open top
+  plate drops by about 0.5 V within 0.5 ns, and every plate that holds, bit 7 too, follows it. A
+  slow turn-on of the switches (en rising over 3 to 12 ns, the sampling edge unchanged) gave 436 mV,
+  as the peak comes before they close; moving the DAC's return to the edge into SAMPLE, while the
+  switches track, gave 309 mV, and 271 mV with the slow turn-on, but departs from the plan's
+  operation (the DAC returns in DONE) and was not adopted; stronger NMOS on bits 5 to 1 (x3, or
+  x2 on both devices) gave 429 and 320 mV, the faster falls widening the mismatch. The steps inside
+  a conversion give 85 to 114 mV at tt. Meeting 100 mV needs every held plate stiffer than the
+  switching edges by about four (a held plate follows a top-plate step of up to 0.6 V by
+  r^(1/(1-r)) of it, r the ratio of held tau to edge): drivers with slew-controlled,
+  break-before-make pre-drivers, equal rise and fall, and final devices sized for the hold. Not
+  built: the row stays in signoff/pending with its best figure until the whole specification is
+  built.
