@@ -131,7 +131,7 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   gated strobe and the 18 um switch NMOS (no change). Try 3, hand runs at tt on a copy of the sndr
   bench's tt deck cut to its first 3.2 us (412 mV there as built; logs not kept): the largest
   excursions come at the edge into DONE, where bit 7 returns to vref through its PMOS (gate drive
-  1.2 V) while bits 6 to 4 fall to vrefn through their NMOS (1.8 V); the falls lead, the open top
+  1.2 V) while bits 6 to 4 fall to vrefn through their NMOS (1.8 V); the falls come first, the open top
   plate drops by about 0.5 V within 0.5 ns, and every plate that holds, bit 7 too, follows it. A
   slow turn-on of the switches (en rising over 3 to 12 ns, the sampling edge unchanged) gave 436 mV,
   as the peak comes before they close; moving the DAC's return to the edge into SAMPLE, while the
