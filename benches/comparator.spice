@@ -35,8 +35,9 @@ comparator: strongarm S-curve noise (erf fit in comparator_post.py), decision de
 * has a known non-zero gain (the difference of its terminals' weights) and its own contribution is read
 * from ngspice's per-device noise vectors.
 * S-curve: seven inputs, flip point + (0, 3, -2, 1, -3, 2, -1) * dv in that order, one per strobe, nrep
-* strobes each. Its timing follows the corner's measured delay: evaluation 2x the delay + 0.3 ns (an input
-* of 10 uV decides in about 1.7x the 0.5 LSB delay at tt); reset 0.8x the delay, at least 0.7 ns (with
+* strobes each. Its timing follows the corner's measured delay: evaluation 3x the delay + 0.3 ns (an input
+* of 10 uV decides in about 1.7x the 0.5 LSB delay at tt; with 2x, 9 of 3500 strobes were still undecided
+* at ss_cold, the clock's 25 ns high phase being far longer); reset 0.8x the delay, at least 0.7 ns (with
 * 0.84 um reset pfets a 0.7 ns reset leaves 6 uV of memory of the last decision at tt; the post prints
 * memory_mv from the record); ts = delay / 30 (clamped to 10-80 ps), so the integration (about a third
 * of the delay) spans 10 or more noise steps. alterparam + reset apply them. The post checks that every strobe decided (its outputs
@@ -294,7 +295,7 @@ echo "in_m1_fc_mhz = $&v0"
 let v0 = 1e3*sqrt(2*$s_m1f1m*1e6/($gm_m1s^2)*ln(1e9/62.5e3))
 echo "sigma_flicker_mv = $&v0"
 * ---------- the S-curve's timing from this corner's delay; alterparam + reset rebuild the circuit
-let v0 = 2*$dv_s + 0.3e-9
+let v0 = 3*$dv_s + 0.3e-9
 set tevv = "$&v0"
 let v0 = max(0.8*$dv_s, 0.7e-9)
 set trstv = "$&v0"

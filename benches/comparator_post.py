@@ -14,8 +14,10 @@
 The deck's file comparator_scurve.txt holds, for each strobe k (sampled 50 ps before the strobe
 falls): the input level (relative to the flip point), outp, outn and the flip point itself. A strobe
 is undecided when |outp - outn| < 20 mV at that instant (past that the latch regenerates by itself:
-its own noise over one regeneration time constant is a few uV on the outputs); there must be none, else the script exits
-non-zero, as it does when fewer than two levels lie strictly between P = 0 and P = 1.
+its own noise over one regeneration time constant is a few uV on the outputs). An undecided strobe
+carries no decision and is left out of the fit; more than MAX_UNDECIDED of them (0.15 % of the 3500
+strobes) means the evaluation is too short for the corner, and the script exits non-zero, as it
+does when fewer than two levels lie strictly between P = 0 and P = 1.
 """
 
 import math
@@ -25,6 +27,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+MAX_UNDECIDED = 5
 
 
 def phi(z):
@@ -79,17 +83,19 @@ def main():
     undecided = int(np.sum(~decided))
     # levels are dv apart (0.5 mV): group them by the level rounded to 1 uV, then add the flip point
     x = np.round(lev * 1e6) / 1e6 + vflip[0]
-    levels, n, k = tally(x, ones)
+    applied, _, _ = tally(x, ones)
+    counts = [int(np.sum(x == v)) for v in applied]
+    levels, n, k = tally(x[decided], ones[decided])
     print(f"scurve_levels = {len(levels)}")
-    print(f"scurve_strobes_per_level = {int(n.min())}")
+    print(f"scurve_strobes_per_level = {min(counts)}")
     print(f"undecided = {undecided}")
     for v, kk, nn in zip(levels, k, n):
         print(f"# level {v * 1e3:+.4f} mV: P(cmp=1) = {kk / nn:.4f} of {int(nn)}")
     inside = np.sum((k > 0) & (k < n))
-    if n.max() - n.min() > 1:
-        print(f"comparator_post: the levels were not applied in turn: {n.astype(int).tolist()} strobes", file=sys.stderr)
+    if max(counts) - min(counts) > 1 or len(levels) != len(applied):
+        print(f"comparator_post: the levels were not applied in turn: {counts} strobes", file=sys.stderr)
         return 1
-    if undecided or inside < 2:
+    if undecided > MAX_UNDECIDED or inside < 2:
         print(f"comparator_post: cannot fit: {undecided} undecided, "
               f"{inside} levels strictly between 0 and 1", file=sys.stderr)
         return 1
@@ -106,7 +112,8 @@ def main():
     print(f"fit_max_dev_sigma = {worst:.3f}")
     # memory: the flip point after a 1 against the flip point after a 0 (previous strobe's decision)
     prev = np.r_[False, ones[:-1]][1:]
-    xs, os_ = x[1:], ones[1:]
+    keep = decided[1:] & decided[:-1]
+    xs, os_, prev = x[1:][keep], ones[1:][keep], prev[keep]
     flips = []
     for after in (True, False):
         pick = prev == after

@@ -24,6 +24,13 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   as both outputs fall together (the delay is now taken when they are vdd/2 apart); a level
   pattern's repeat landed on a sample instant (moved into mid-reset, and the post script fails on
   unequal counts); the delay run failed at a 7.3 mV offset (now measured about the flip point).
+- **The comparator bench measured nothing at the cold crossings** (ss_cold, ss_cold_rclow,
+  sf_cold, fs_cold; `make crossings`). Cause: its S-curve evaluated each strobe for 2x the 0.5 LSB
+  decision delay + 0.3 ns, and at 0 C 9 of 3500 strobes near the flip point had not regenerated
+  20 mV by then, which the post refused. The comparator itself has the clock's 25 ns high phase.
+  Fix: 3x the delay + 0.3 ns (1 undecided at ss_cold), and the post leaves up to five undecided
+  strobes out of the fit, failing above that: 0.49 mV at ss_cold (a hand run through
+  `signoff sim signoff/crossings.toml comparator --corner ss_cold`).
 - **The comparator's reset at the sampling edge moved the held top plates.** Cause: the strobe
   followed the clock while the switches tracked, so the comparator evaluated in the last half cycle
   of tracking and reset at the sampling edge, and its input pair's channel charge, which follows the
