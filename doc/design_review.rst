@@ -101,9 +101,9 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - moderate
      - a 0.1 ns edge filter on the drive (benches/noise_inj.spice)
      - row plate_range on the sndr record, CI run
-     - the solver's one-point excursions are gone; the row stays open: the conversion's own
-       switching moves held plates 440 to 490 mV past the reference (doc/failures.md,
-       signoff/pending)
+     - the solver's one-point excursions are gone; the row stays open after three recorded
+       tries: the conversion's own switching moves held plates up to 484 mV past the reference
+       (tt), most at the edge into DONE (doc/failures.md, signoff/pending)
    * - F8: house rules
      - minor
      - no project file names a lead, a brief or an issue; this table is doc/design_review.rst
