@@ -63,6 +63,19 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   1.0091 to 1.0077); the NMOS at 18 um, the widest that stays out of clipping at ff_hot (1.0081;
   20 um gives 1.0085 and clips). Fix: the gated strobe and 18/16.8 um: 47.2 to 48.6 dB at the five
   corners (sndr bench, each corner once).
+- **dc_fit_err misses at ff_cold and ff_hot: 1.0617 LSB against 1** (CI run of 726bc2e, dcl bench,
+  record 8k + (k mod 8)). Cause: the switches' channel charge lands on the held top plates with the
+  input's slope, so the converter's gain is 1.0081 at ff (0.81 % gain error, within dc_gain_err's
+  5 %; 1.0000 at ss, 1.0036 at tt), and above 128/127.5 = 1.0039 the inputs at the centres of
+  codes 0 and 255 lie past the array's range: both read their end codes, 127.5 (g - 1) = 1.03 LSB
+  off the best-fit line. The track bench gives the switch's share: gain_held 1.00735 at ff_hot
+  with 18/16.8 um, about 0.02 % a um of NMOS and 0.04 % a um of PMOS (L 0.4), and each 0.1 % of
+  gain taken off costs about 1 dB of held HD3 at ss_cold, the F1 trade. Try 1: the PMOS at
+  12.6 um (hand runs through `signoff sim` in a worktree): dc_fit_err 0.73 LSB at ff_cold and
+  0.89 at ff_hot, but the sndr record at ss_cold fell to 43.58 dB (four codes one off). Not
+  adopted; the row stands in signoff/pending. Open routes: less top-plate parasitic (the switch
+  b-side 12 fF, the array's sheet 0.76 Cu, the comparator's 9.8 fF), which lowers the gain at
+  every corner without touching the switch, or a longer unit with the switch scaled with it.
 - **C_T at ff_hot 256.09 Cu against 256** (ctop bench, 22/16.8 um). Cause: the switch's b-side
   junction and overlap. Fix: the 18 um NMOS above: 255.97 Cu.
 - **The extracted array's bottom plates settled to 1.32 LSB at the slow corners.** Cause: each
