@@ -73,7 +73,11 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   gain taken off costs about 1 dB of held HD3 at ss_cold, the F1 trade. Try 1: the PMOS at
   12.6 um (hand runs through `signoff sim` in a worktree): dc_fit_err 0.73 LSB at ff_cold and
   0.89 at ff_hot, but the sndr record at ss_cold fell to 43.58 dB (four codes one off). Not
-  adopted; the row stands in signoff/pending. Open routes: less top-plate parasitic (the switch
+  adopted. Try 2, track bench by hand at ff_hot and ss_cold: a capacitor from each input pin to
+  vss, so that more of the channel charge leaves through the input side: 2 pF gave gain_net
+  1.00752 and 10 pF 1.00736 (from 1.00812), too little to matter. Neither the order in which the
+  NMOS and PMOS open nor a slower PMOS turn-off moved the held HD3 at ss_cold by more than 0.4 dB.
+  The row stands in signoff/pending. Open routes: less top-plate parasitic (the switch
   b-side 12 fF, the array's sheet 0.76 Cu, the comparator's 9.8 fF), which lowers the gain at
   every corner without touching the switch, or a longer unit with the switch scaled with it.
 - **C_T at ff_hot 256.09 Cu against 256** (ctop bench, 22/16.8 um). Cause: the switch's b-side
