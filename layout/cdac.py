@@ -43,6 +43,7 @@ VIA_AT   = 0.25           # via2 and via3 distance from the capm edge
 SLIT     = 0.14           # met2 spacing between two units' floors
 TRACK    = 0.14           # met1 bottom-plate track
 PITCH    = 0.36           # track pitch: a via1 pad (0.26) clears the next track by 0.16
+RING     = 3.00           # more space from the units to the ring and middle dummies: top plate to vrefn 9.8 -> 3.5 fF
 BUS      = 0.50           # met2 bottom-plate bus
 BUS_GAP  = 0.40
 
@@ -201,8 +202,11 @@ def draw(unit):
     side = Side()
 
     # Global columns: 0 ring, 1..COLUMNS core; the middle column follows, shared by both halves.
-    mid_x = snap(COLUMNS * px + unit + RIGHT + GAP + MID)
+    mid_x = snap(COLUMNS * px + unit + RIGHT + GAP + MID + RING)
     centre_x = mid_x + unit / 2
+
+    def ring_y(r):
+        return r * py - (RING if r == 0 else 0) + (RING if r == ROWS + 1 else 0)
 
     def is_unit(i, r):
         return 1 <= i <= COLUMNS and 1 <= r <= ROWS and grid[(i - 1, r - 1)] is not None
@@ -210,7 +214,7 @@ def draw(unit):
     cells, units = {}, []
     for i in range(COLUMNS + 1):
         for r in range(ROWS + 2):
-            c = Cell(i * px, r * py, unit, g)
+            c = Cell(i * px - (RING if i == 0 else 0), ring_y(r), unit, g)
             cells[(i, r)] = c
             if is_unit(i, r):
                 unit_cell(side, c, g, grid[(i - 1, r - 1)], not is_unit(i - 1, r), not is_unit(i, r - 1))
@@ -218,12 +222,12 @@ def draw(unit):
             else:
                 dummy_cell(side, c, g, c.x + c.unit + VIA_AT + 0.1, not is_unit(i + 1, r), not is_unit(i, r + 1))
     for r in range(ROWS + 2):
-        cells[(COLUMNS + 1, r)] = Cell(mid_x, r * py, unit, g, MID, MID)
+        cells[(COLUMNS + 1, r)] = Cell(mid_x, ring_y(r), unit, g, MID, MID)
 
     # Top-plate sheet: each unit's plate, its gaps to the units beside it, and their corners. Past
     # a unit's outer edge it reaches EDGE over the unit's own floor: Magic then gives an edge unit
     # the same coupling to its own bottom plate as an inner unit (within 0.03 %), and the sheet's
-    # outline stays 0.75 um clear of the dummies, which would take its fringe as parasitic.
+    # outline stays 0.75 um + RING clear of the ring and middle dummies, which take its fringe as parasitic.
     sheet = []
     for (i, r), c in cells.items():
         if c in units:
