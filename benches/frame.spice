@@ -23,8 +23,10 @@
 
 * ---- options --------------------------------------------------------------------------------
 * Gear: under the trapezoidal rule the runs stopped with "timestep too small" on die vss at clock
-* edges, and gear ran the settle bench three times faster.
-.options method=gear
+* edges, and gear ran the settle bench three times faster. rshunt: 1 TOhm from every node to
+* ground (1 pA a volt, far below the switch's leakage); without it the tt sndr record stopped
+* with "timestep too small" at 7.4501 us on the aggressor's head source.
+.options method=gear rshunt=1e12
 * The top plates, for the noise coupling and the probes
 .global top_p top_n
 

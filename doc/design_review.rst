@@ -21,7 +21,8 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
    * - R1: the top-plate parasitic clips the full-scale sine
      - serious
      - 254 units a side, C_T = 254 Cu + Cp; the switch sized for C_T at ff (tools/size.py); the
-       drawn array's top plate one met4 sheet (Cp 0.76 Cu at tt, extracted)
+       drawn array's top plate one met4 sheet, the ring and middle dummies 3 um further from the
+       units (the array's Cp 0.55 Cu at tt, extracted)
      - row r1_top_plate (bench ctop, every corner, extracted array) and signoff/cdac.toml's row
        on the array alone, CI run; sndr prints ``clipped``
      - met; the planted 1.5 Cu fault comes with the model's fault set (signoff/pending)
@@ -34,9 +35,9 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - serious
      - S-curve bench with seeded channel-noise currents; the system benches inject one declared
        sigma (benches/noise_inj.spice)
-     - row r3_comparator_noise (tt, ss_hot), CI run; planted fault
-       tests/faults/comparator_pair_quarter.patch
-     - row met; the fault is a listed miss (the noise rises but stays under the row's limit,
+     - rows r3_comparator_noise (tt) and r3_comparator_noise_hot (ss_hot), CI run; planted
+       fault tests/faults/comparator_pair_quarter.patch, aimed at the ss_hot row
+     - rows met; the fault is a listed miss (the noise rises but stays under the row's limit,
        signoff/pending)
    * - R4: cap_mim_m3_1's ``mult`` does not multiply
      - serious
@@ -66,8 +67,11 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - serious
      - the switch redesigned (lvt, two fingers with the top plate on the middle diffusion, N/P
        balanced by a lag model, NMOS capped by the held gain at ff_hot), and the strobe gated
-       while tracking (doc/failures.md)
-     - row sndr_corners at every corner, sndr prints hd3_dbc, CI run
+       while tracking; the wider switch's charge then raised the gain at ff until dc_fit_err's end
+       codes left the range (1.06 LSB), mended by less top-plate parasitic in the array and 2.1 pF
+       on each input pin (doc/failures.md)
+     - row sndr_corners at every corner, sndr prints hd3_dbc; row dc_fit_err at every corner;
+       CI run
      - met at every corner; HD3 above its -52 dBc budget at ss_cold (printed, no row)
    * - F2: the benches' sources are ideal
      - moderate
@@ -124,7 +128,7 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - serious
      - every bench prints its CPU time; the logic's fault aims at a one-corner row; the circuit
        faults aim at rows without mismatch samples whose benches are short (dac_tau: two corners
-       of a few CPU-seconds; r3_comparator_noise: two corners of about 1.5 CPU-minutes); sweeps
+       of a few CPU-seconds; r3_comparator_noise_hot: one corner, about 3 CPU-minutes); sweeps
        are make targets (crossings, rsource)
      - the CI run's CPU total (README)
      - within 180 CPU-minutes (README)

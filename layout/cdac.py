@@ -149,7 +149,7 @@ def via(side, layer, cx, cy, size=0.2):
     side.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
-def floor(side, c, right=True, upper=True, lift=True, left=False, lower=False):
+def floor(side, c, right=True, upper=True, lift=True, left=False, lower=False, reach=GAP):
     """The cell's met2 floor under the gaps that it owns, tied to its plate.
 
     A cell owns its right gap and the gap above it; a unit beside a dummy owns that gap too. So
@@ -165,18 +165,21 @@ def floor(side, c, right=True, upper=True, lift=True, left=False, lower=False):
         side.box(MET2, c.left + SLIT, c.top, c.right, c.top + half)
         side.box(MET2, c.left + SLIT, c.top, foot - SLIT, c.top + GAP)
     if left:
-        side.box(MET2, c.left - GAP, c.bottom - half, c.left, c.top + half)
-        side.box(MET2, c.left - GAP, c.top, c.right, c.top + half)
+        side.box(MET2, c.left - reach, c.bottom - half, c.left, c.top + half)
+        side.box(MET2, c.left - reach, c.top, c.right, c.top + half)
     if lower:
         side.box(MET2, c.left + SLIT, c.bottom - GAP + SLIT, c.right, c.bottom)
     for dy in (-0.6, 0.0, 0.6) if right else ():
         via(side, VIA2, c.x + c.unit + VIA_AT + 0.1, c.y + c.unit / 2 + dy)
 
 
-def unit_cell(side, c, g, bit, left, lower):
-    """One array unit: plate, floor, top-plate vias and the drop to its bit's track."""
+def unit_cell(side, c, g, bit, left, lower, reach=GAP):
+    """One array unit: plate, floor, top-plate vias and the drop to its bit's track.
+
+    reach: how far its floor covers the gap on its left, where that is a dummy's.
+    """
     plate(side, c)
-    floor(side, c, left=left, lower=lower)
+    floor(side, c, left=left, lower=lower, reach=reach)
     cx, cy = c.x + c.unit / 2, c.y + c.unit / 2
     arm = min(0.6, c.unit / 2 - 0.34)
     for dx, dy in ((0, 0), (0, arm), (0, -arm), (arm, 0), (-arm, 0)):
@@ -217,7 +220,11 @@ def draw(unit):
             c = Cell(i * px - (RING if i == 0 else 0), ring_y(r), unit, g)
             cells[(i, r)] = c
             if is_unit(i, r):
-                unit_cell(side, c, g, grid[(i - 1, r - 1)], not is_unit(i - 1, r), not is_unit(i, r - 1))
+                # Beside the ring the floor covers 2.9 um of the wider gap (under met2.3b's 3 um
+                # of wide metal), so the tracks crossing it see no top plate (bit 1 took 0.05 fF
+                # there without it, 0.12 % of its weight).
+                reach = 2.9 if i == 1 else GAP
+                unit_cell(side, c, g, grid[(i - 1, r - 1)], not is_unit(i - 1, r), not is_unit(i, r - 1), reach)
                 units.append(c)
             else:
                 dummy_cell(side, c, g, c.x + c.unit + VIA_AT + 0.1, not is_unit(i + 1, r), not is_unit(i, r + 1))

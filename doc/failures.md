@@ -63,7 +63,7 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   1.0091 to 1.0077); the NMOS at 18 um, the widest that stays out of clipping at ff_hot (1.0081;
   20 um gives 1.0085 and clips). Fix: the gated strobe and 18/16.8 um: 47.2 to 48.6 dB at the five
   corners (sndr bench, each corner once).
-- **dc_fit_err misses at ff_cold and ff_hot: 1.0617 LSB against 1** (CI run of 726bc2e, dcl bench,
+- **dc_fit_err missed at ff_cold and ff_hot: 1.0617 LSB against 1** (CI run of 726bc2e, dcl bench,
   record 8k + (k mod 8)). Cause: the switches' channel charge lands on the held top plates with the
   input's slope, so the converter's gain is 1.0081 at ff (0.81 % gain error, within dc_gain_err's
   5 %; 1.0000 at ss, 1.0036 at tt), and above 128/127.5 = 1.0039 the inputs at the centres of
@@ -75,11 +75,20 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   0.89 at ff_hot, but the sndr record at ss_cold fell to 43.58 dB (four codes one off). Not
   adopted. Try 2, track bench by hand at ff_hot and ss_cold: a capacitor from each input pin to
   vss, so that more of the channel charge leaves through the input side: 2 pF gave gain_net
-  1.00752 and 10 pF 1.00736 (from 1.00812), too little to matter. Neither the order in which the
+  1.00752 and 10 pF 1.00736 (from 1.00812), not enough alone. Neither the order in which the
   NMOS and PMOS open nor a slower PMOS turn-off moved the held HD3 at ss_cold by more than 0.4 dB.
-  The row stands in signoff/pending. Open routes: less top-plate parasitic (the switch
-  b-side 12 fF, the array's sheet 0.76 Cu, the comparator's 9.8 fF), which lowers the gain at
-  every corner without touching the switch, or a longer unit with the switch scaled with it.
+  Fix (try 3): the gain lowered at every corner without touching the switch. The array's top
+  plates lost 4.4 fF of their 16.2 fF of parasitic at tt (extraction, `make pex`): their fringe to
+  the ring and middle dummies, on vrefn, fell from 9.8 to 3.5 fF with those dummies 3 um further
+  from the units (layout/cdac.py, RING; 146.5 x 123.0 um; at first the tracks crossing the wider
+  gap beside the ring lay bare and bit 1 took 0.05 fF from the top plate, 0.12 % of its weight
+  against r4_bit_weights' 0.1 % at tt in `make crossings`, so the edge units' floors now cover
+  2.9 um of it: 0.025 % at most); and each input pin carries 2.1 pF of
+  MIM to vss (spice/sar_core.spice), so that more of the switches' charge leaves through the input
+  side. Hand runs through `signoff sim` in a worktree: dc_fit_err 0.78 LSB at ff_cold and 0.83 at
+  ff_hot (gain 0.41 and 0.66 %); the sndr record 48.41 dB at tt, 47.80 at ss_cold, 49.22 at
+  ss_hot. Narrowing the NMOS to 16 um would take off another 0.04 %, but at 15 um the ss_cold
+  record falls off the same cliff as above, so the switch stays at 18/16.8 um.
 - **C_T at ff_hot 256.09 Cu against 256** (ctop bench, 22/16.8 um). Cause: the switch's b-side
   junction and overlap. Fix: the 18 um NMOS above: 255.97 Cu.
 - **The extracted array's bottom plates settled to 1.32 LSB at the slow corners.** Cause: each
@@ -145,6 +154,12 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   sampling edge, on the aggressor's head source), 22/16.8 um switches. Not mended at its cause:
   with the gated strobe the record ran through at tt three times (as it was, and with maxord=2 or
   rshunt=1e12 added), and the frame's options are unchanged.
+- **The sndr record at tt stopped with "timestep too small" at 7.4501 us** on the aggressor's head
+  source, after bit 7's driver grew from 14.75 to 14.85 um (sizes rebuilt from the array's new
+  extraction). Reruns to 8 us at tt: as it was, stopped at the same instant; with maxord=2,
+  stopped; with the aggressor's first edge 1.7 ps later, ran through; with rshunt=1e12 (1 TOhm
+  from every node to ground), ran through. Fix: rshunt=1e12 in the system frame's options; the
+  cause inside ngspice's step control was not found.
 - **The bottom plates leave the reference by 440 to 490 mV in the sndr record** (row plate_range,
   limit 100 mV, design review F7). The noise injection's instant steps are gone (0.1 ns edge
   filter), but this excursion is the conversion's own: when a bit's plate switches, the top plate
