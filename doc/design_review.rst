@@ -68,8 +68,8 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - the switch redesigned (lvt, two fingers with the top plate on the middle diffusion, N/P
        balanced by a lag model, NMOS capped by the held gain at ff_hot), and the strobe gated
        while tracking; the wider switch's charge then raised the gain at ff until dc_fit_err's end
-       codes left the range (1.06 LSB), mended by less top-plate parasitic in the array and 2.1 pF
-       on each input pin (doc/failures.md)
+       codes left the range (1.06 LSB), mended by less top-plate parasitic in the array and 1.05 pF
+       across the input pins (doc/failures.md)
      - row sndr_corners at every corner, sndr prints hd3_dbc; row dc_fit_err at every corner;
        CI run
      - met at every corner; HD3 above its -52 dBc budget at ss_cold (printed, no row)

@@ -20,21 +20,17 @@ xdrvn dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1 bn7 bn6 bn5 bn4 bn
 xcmp  top_p top_n strobe outp outn vdda vss strongarm
 xsr   outp outn cmp cmp_b vdda vss sr_latch
 
-* ---- input capacitors -------------------------------------------------------------------------
-* 2.1 pF on each input pin (four 16 x 16 um units of cap_mim_m3_1, top plate on the pin, bottom
-* plate on vss; each unit its own instance, as mult does not multiply). At the sampling edge the
-* switches' channel charge splits between their two sides; a stiff input side takes more of it,
-* so less lands on the held top plates with the input's slope: the held gain at ff_hot falls from
-* 1.0081 to 1.0075 (track bench), which keeps the end codes of dc_fit_err inside the array's
-* range at ff. 50 Ohm x 2.1 pF is 0.1 ns, and both pins carry the same vss bounce (common mode).
-xcip0 vinp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcip1 vinp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcip2 vinp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcip3 vinp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcin0 vinn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcin1 vinn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcin2 vinn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcin3 vinn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* ---- input capacitor -------------------------------------------------------------------------
+* 1.05 pF across the input pins (two 16 x 16 um units of cap_mim_m3_1, one each way round so that
+* both pins carry the same bottom-plate parasitic). At the sampling edge the switches' channel
+* charge splits between their two sides; a stiff input side takes more of it, so less lands on the
+* held top plates with the input's slope, which keeps the end codes of dc_fit_err inside the
+* array's range at ff. For the differential input this is 2.1 pF on each pin. Across the pins, not
+* to vss: vss bounce from the aggressor through caps to vss reached the top plates unequally
+* through the two switches' different on-resistances (SNDR 0.85 dB off the quiet record at tt);
+* twice this value moved the ss_cold record off its codes (45.9 dB).
+xcd0 vinp vinn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcd1 vinn vinp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ---- estimated wire loads -------------------------------------------------------------------
 * Routes between the blocks, length x capacitance per um to substrate from the kit's Magic tech

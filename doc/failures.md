@@ -83,12 +83,21 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   from the units (layout/cdac.py, RING; 146.5 x 123.0 um; at first the tracks crossing the wider
   gap beside the ring lay bare and bit 1 took 0.05 fF from the top plate, 0.12 % of its weight
   against r4_bit_weights' 0.1 % at tt in `make crossings`, so the edge units' floors now cover
-  2.9 um of it: 0.025 % at most); and each input pin carries 2.1 pF of
-  MIM to vss (spice/sar_core.spice), so that more of the switches' charge leaves through the input
-  side. Hand runs through `signoff sim` in a worktree: dc_fit_err 0.78 LSB at ff_cold and 0.83 at
-  ff_hot (gain 0.41 and 0.66 %); the sndr record 48.41 dB at tt, 47.80 at ss_cold, 49.22 at
-  ss_hot. Narrowing the NMOS to 16 um would take off another 0.04 %, but at 15 um the ss_cold
-  record falls off the same cliff as above, so the switch stays at 18/16.8 um.
+  2.9 um of it: 0.025 % at most); and MIM on the input pins (spice/sar_core.spice, at first
+  2.1 pF from each pin to vss, now 1.05 pF across the pins, below), so that more of the switches'
+  charge leaves through the input side. With the caps to vss, CI run of 62e72b5: dc_fit_err 0.78
+  LSB at ff_cold and 0.76 at ff_hot; the sndr record 47.80 dB at tt and ss_cold, 48.65 at ss_hot,
+  51.18 at ff_cold, 49.63 at ff_hot. Narrowing the NMOS to 16 um would take off another 0.04 %,
+  but at 15 um the ss_cold record falls off the same cliff as above, so the switch stays at
+  18/16.8 um.
+- **The aggressor took 0.85 dB off the tt sndr record** (goal r2_sndr_gap_db, bound 0.5 dB; CI run
+  of 62e72b5: 47.80 dB against 48.65 quiet, HD3 -56.5 against -64.3 dBc). Cause: the input
+  capacitors above went from each pin to die vss, so vss bounce reached both pins alike but the
+  top plates unequally, through the two switches' on-resistances at different inputs. Fix: the
+  capacitor across the pins, where the aggressor's bounce is common to both ends: 1.05 pF (one
+  unit each way round), which is 2.1 pF on each pin for the differential input. 2.1 pF across
+  (hand runs in a worktree) gave 0.71 LSB at ff but moved the ss_cold record off its codes
+  (45.92 dB) and left the tt records 0.82 dB apart.
 - **C_T at ff_hot 256.09 Cu against 256** (ctop bench, 22/16.8 um). Cause: the switch's b-side
   junction and overlap. Fix: the 18 um NMOS above: 255.97 Cu.
 - **The extracted array's bottom plates settled to 1.32 LSB at the slow corners.** Cause: each
