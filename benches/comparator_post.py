@@ -83,8 +83,8 @@ def main():
     undecided = int(np.sum(~decided))
     # levels are dv apart (0.5 mV): group them by the level rounded to 1 uV, then add the flip point
     x = np.round(lev * 1e6) / 1e6 + vflip[0]
-    applied, _, _ = tally(x, ones)
-    counts = [int(np.sum(x == v)) for v in applied]
+    applied, counts, _ = tally(x, ones)
+    counts = counts.astype(int).tolist()
     levels, n, k = tally(x[decided], ones[decided])
     print(f"scurve_levels = {len(levels)}")
     print(f"scurve_strobes_per_level = {min(counts)}")
