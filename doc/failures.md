@@ -78,8 +78,8 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   1.00752 and 10 pF 1.00736 (from 1.00812), not enough alone. Neither the order in which the
   NMOS and PMOS open nor a slower PMOS turn-off moved the held HD3 at ss_cold by more than 0.4 dB.
   Fix (try 3): the gain lowered at every corner without touching the switch. The array's top
-  plates lost 4.4 fF of their 16.2 fF of parasitic at tt (extraction, `make pex`): their fringe to
-  the ring and middle dummies, on vrefn, fell from 9.8 to 3.5 fF with those dummies 3 um further
+  plates lost 4.9 fF of their 16.2 fF of parasitic at tt (extraction, `make pex`: 11.3 fF now):
+  their fringe to the ring and middle dummies, on vrefn, fell from 9.8 to 3.5 fF with those dummies 3 um further
   from the units (layout/cdac.py, RING; 146.5 x 123.0 um; at first the tracks crossing the wider
   gap beside the ring lay bare and bit 1 took 0.05 fF from the top plate, 0.12 % of its weight
   against r4_bit_weights' 0.1 % at tt in `make crossings`, so the edge units' floors now cover
