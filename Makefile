@@ -4,10 +4,12 @@
 #   make tables; make size            sizing tables (ngspice) and the size include (Python)
 #   make cosim                        the SAR logic as a d_cosim library (Verilator through vlnggen)
 #   make array; make pex              the drawn CDAC: GDS and DRC; LVS, extraction and its C_T
+#   make fft [N=4096 CORNER=tt]       the real-number model in Icarus: SNDR, SFDR, ENOB, ripple spur, PNG
 #   make crossings; make rsource      outside CI: the crossed corners, the largest source resistance
 
 PYTHON  ?= python3
 CORNER  ?= tt
+N       ?= 4096
 TEMP    ?=
 VDD     ?=
 export PDK_ROOT ?= /opt/pdk
@@ -16,7 +18,7 @@ export TMPDIR := /tmp
 
 SETUP := build/.setup
 
-.PHONY: all setup tables size tran array pex crossings rsource test pytest signoff clean
+.PHONY: all setup tables size tran fft array pex crossings rsource test pytest signoff clean
 all: tran
 
 # Python packages, once (the interpreter is the one on PATH, as the benches' post scripts use).
@@ -44,6 +46,16 @@ tran: $(SETUP) cosim array
 	signoff sim signoff/scarp_telem.toml sndr --corner $(TRAN_CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
 	  $(if $(VDD),--at vdd=$(VDD)) -j 1 --out $(TRAN_DIR)
 	@grep -h '^# codes' $(TRAN_DIR)/spec/sndr/*/post.log
+
+# ---- the real-number model ------------------------------------------------------------------
+# fft: the model bench at one corner, nominal (its block simulations through `signoff sim`, then the
+# model in Icarus), with N points in its sndr and spur records; prints their figures and writes the
+# spur record's spectrum, build/fft/CORNER/spectrum.png.
+FFT_DIR = build/fft/$(CORNER)
+fft: $(SETUP) cosim array
+	MODEL_FFT_N=$(N) signoff sim signoff/scarp_telem.toml model --corner $(TRAN_CORNER) --samples 0 -j 1 \
+	  --out $(FFT_DIR) > $(FFT_DIR).log 2>&1 || { tail -n 20 $(FFT_DIR).log; exit 1; }
+	$(PYTHON) model/fft.py $(FFT_DIR)/spec/model/$(TRAN_CORNER) --png $(FFT_DIR)/spectrum.png
 
 # ---- the drawn CDAC ----------------------------------------------------------------------------
 # array: its GDS and Magic's full-rule DRC. pex: the match of the layout with spice/cdac.spice, the

@@ -74,11 +74,11 @@ a_to_logic [clk rst_n cmp] [d_clk d_rst_n d_cmp] m_to_logic
 * The logic. d_cosim's input list is in_vec[2:0] of rtl/sar_logic_cosim.sv, most significant
 * first: clk, rst_n, cmp. Its output list is out_vec[23:0], most significant first: sample,
 * dacp_b7 .. dacp_b1, dacn_b7 .. dacn_b1, dout7 .. dout0, valid.
-* delay: the output's 50 % point must fall at the synthesised logic's clk->output time. OpenSTA on
-* spice/sar_logic_cells.spice's netlist (flow/sta.tcl, Liberty tt_025C_1v80, clock buffer and
-* 10 fF a DAC output included) gives 0.57 to 0.71 ns after clk's 50 % point, 0.64 ns in the
-* middle; the output bridge below reaches 50 % half its 0.23 ns ramp later: 0.64 - 0.115 = 0.525 ns.
-.model m_sar_logic d_cosim(simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=0.525n)
+* delay: the output's 50 % point must fall at the routed logic's clk->output time. OpenSTA on the
+* flow's routed netlist and parasitics (Liberty tt_025C_1v80, the clock tree and 10 fF a DAC output
+* included) gives 0.79 to 0.93 ns after clk's 50 % point, 0.86 ns in the middle; the output bridge
+* below reaches 50 % half its 0.23 ns ramp later: 0.86 - 0.115 = 0.745 ns.
+.model m_sar_logic d_cosim(simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=0.745n)
 a_logic [d_clk d_rst_n d_cmp]
 + [d_sample d_dacp_b7 d_dacp_b6 d_dacp_b5 d_dacp_b4 d_dacp_b3 d_dacp_b2 d_dacp_b1
 +  d_dacn_b7 d_dacn_b6 d_dacn_b5 d_dacn_b4 d_dacn_b3 d_dacn_b2 d_dacn_b1
@@ -118,7 +118,7 @@ while n < 8
   end
   let n = n + 1
 end
-* The first sampling instant: sample's falling edge, expected at 125.05 ns + 0.64 ns.
+* The first sampling instant: sample's falling edge, expected at 125.05 ns + 0.86 ns.
 meas tran t_sample0 when v(sample)=0.9 fall=1
 echo failures = $&nfail
 rusage time

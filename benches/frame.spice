@@ -18,6 +18,7 @@
 .include package.spice
 .include aggressor.spice
 .include noise_inj.spice
+.include noise_seq.spice
 .include dout_code.spice
 .include ../spice/scarp_telem.spice
 
@@ -25,8 +26,9 @@
 * Gear: under the trapezoidal rule the runs stopped with "timestep too small" on die vss at clock
 * edges, and gear ran the settle bench three times faster. rshunt: 1 TOhm from every node to
 * ground (1 pA a volt, far below the switch's leakage); without it the tt sndr record stopped
-* with "timestep too small" at 7.4501 us on the aggressor's head source.
-.options method=gear rshunt=1e12
+* with "timestep too small" at 7.4501 us on the aggressor's head source. KLU: 16 % faster than
+* the sparse solver on these decks.
+.options method=gear rshunt=1e12 klu
 * The top plates, for the noise coupling and the probes
 .global top_p top_n
 
@@ -47,13 +49,17 @@ vrst  rst_n 0 pwl(0 0 175n 0 175.1n {vsup})
 * half the rail, for the decks' threshold measurements
 vhalf half 0 {vsup/2}
 
+* ---- noise draws ----------------------------------------------------------------------------
+* Seeded unit draws (benches/noise_seq.spice, generated), the same that the real-number model reads
+xseq nz_seq kt_p kt_n noise_seq
+
 * ---- inputs ---------------------------------------------------------------------------------
 * kT/C of the sampled charge, one draw per conversion and side: sqrt(kT/C) with C = 5.1 pF a side
 * at 105 C, the hottest corner, for all corners (0.004 LSB). A draw changes at 137.5 ns + i*500 ns,
 * while the switches track and off the clock's edges (coincident breakpoints stopped ngspice).
 .param ktc_sigma = {sigma_on * sqrt(1.380649e-23 * 378.15 / 5.1e-12)}
-vktp ain_pk ain_p dc 0 trrandom(2 500n 137.5n {ktc_sigma} 0)
-vktn ain_nk ain_n dc 0 trrandom(2 500n 137.5n {ktc_sigma} 0)
+bktp ain_pk ain_p v = {ktc_sigma} * v(kt_p)
+bktn ain_nk ain_n v = {ktc_sigma} * v(kt_n)
 * generator's source impedance
 rinp ain_pk vinp 50
 rinn ain_nk vinn 50
@@ -65,6 +71,6 @@ xtop vinp vinn vref vrefn clk rst_n dout7 dout6 dout5 dout4 dout3 dout2 dout1 do
 * ---- comparator noise -----------------------------------------------------------------------
 * Injected only while the switches are open (sample low).
 bwin win 0 v = {sigma_on} * (v(xtop.sample) < {vsup/2})
-xnz top_p top_n win noise_inj
+xnz top_p top_n win nz_seq noise_inj
 
 * A deck whose row names the aggressor adds `xagg vddd vss aggressor vhigh={vsup}`.

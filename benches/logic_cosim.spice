@@ -14,9 +14,10 @@
 a_to_logic [clk rst_n cmp] [d_clk d_rst_n d_cmp] m_to_logic
 
 * ---- logic ----------------------------------------------------------------------------------
-* delay 0.525 ns: the synthesised logic's clk->output at tt (OpenSTA, 0.64 ns at the 50 % point)
-* less half of the output bridge's 0.23 ns ramp.
-.model m_sar_logic d_cosim(simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=0.525n)
+* delay 0.745 ns: the routed logic's clk->output at tt (OpenSTA on the flow's netlist and parasitics,
+* 0.79 to 0.93 ns at the 50 % point, 0.86 ns in the middle) less half of the output bridge's
+* 0.23 ns ramp.
+.model m_sar_logic d_cosim(simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay=0.745n)
 a_logic [d_clk d_rst_n d_cmp]
 + [d_sample d_dacp_b7 d_dacp_b6 d_dacp_b5 d_dacp_b4 d_dacp_b3 d_dacp_b2 d_dacp_b1
 +  d_dacn_b7 d_dacn_b6 d_dacn_b5 d_dacn_b4 d_dacn_b3 d_dacn_b2 d_dacn_b1
@@ -34,9 +35,10 @@ a_from_logic [d_sample d_dacp_b7 d_dacp_b6 d_dacp_b5 d_dacp_b4 d_dacp_b3 d_dacp_
 
 * ---- supply current -------------------------------------------------------------------------
 * The registers all switch at clk's falling edge, so the charge is drawn there: a triangle of
-* 0.4 ns base after each falling edge (50 ns + k*50 ns) carrying q_logic. I_avg = 11.9 uA is the
-* synthesised logic's average vddd current at tt (benches/logic_cells.spice, transistor level).
-.param i_logic_avg = 11.9u
+* 0.4 ns base after each falling edge (50 ns + k*50 ns) carrying q_logic. I_avg = 16.9 uA is the
+* routed logic's average vddd current at tt: the power bench's 30.4 uW on vddd at 1.8 V (its
+* cells at transistor level, clock tree and port buffers included).
+.param i_logic_avg = 16.9u
 .param q_logic     = {i_logic_avg * 50n}
 ilogic vpwr vgnd pulse(0 {2 * q_logic / 0.4n} 50.6n 0.2n 0.2n 0 50n)
 .ends sar_logic

@@ -2,13 +2,14 @@
 * noise_inj.spice: declared comparator noise, coupled onto the top plates
 * ---------------------------------------------------------------------------------------------
 * Test equipment. The testbenches cannot put a series source inside the analog top, so a seeded
-* gaussian (trrandom, never trnoise) drives the two top plates through 1 fF each, half the value
-* on each in opposite signs: the differential noise has sigma_inj and the common mode none. A
-* drive v on cc moves a floating plate of total capacitance ct by v * cc / (ct + cc), so the drive
-* is scaled by (ct + cc) / cc. Each value is held one clock period and changes a quarter period
-* before each strobe, in the comparator's reset and after the DAC has moved. win is 1 while the
-* switches are open; while they track, nothing is injected. The 1 fF counts in the benches' Cp.
-.subckt noise_inj topp topn win t_strobe=25n
+* gaussian (nz: one unit draw a clock, from benches/noise_seq.spice) drives the two top plates
+* through 1 fF each, half the value on each in opposite signs: the differential noise has
+* sigma_inj and the common mode none. A drive v on cc moves a floating plate of total capacitance
+* ct by v * cc / (ct + cc), so the drive is scaled by (ct + cc) / cc. Each value is held one clock
+* period and changes a quarter period before each strobe, in the comparator's reset and after the
+* DAC has moved. win is 1 while the switches are open; while they track, nothing is injected.
+* The 1 fF counts in the benches' Cp.
+.subckt noise_inj topp topn win nz
 
 * ---- parameters -----------------------------------------------------------------------------
 * sigma_inj_mv: the comparator bench's S-curve gave 0.52 mV at tt and 0.70 mV at ss_hot, and its
@@ -18,11 +19,9 @@
 * ct_ff: top plate a side at tt, 255.35 units of 21.469 fF (ctop bench, extracted array)
 .param ct_ff        = 5482
 .param cc_ff        = 1
-.param tclk         = 50n
 .param drive        = {sigma_inj_mv * 1e-3 * (ct_ff + cc_ff) / cc_ff}
 
 * ---- sources --------------------------------------------------------------------------------
-vnz nz 0 dc 0 trrandom(2 {tclk} {t_strobe - tclk/4} 1 0)
 bdp dp0 0 v =  0.5 * v(nz) * v(win) * {drive}
 bdn dn0 0 v = -0.5 * v(nz) * v(win) * {drive}
 

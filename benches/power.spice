@@ -1,8 +1,9 @@
 power: supply and reference power at 2 MS/s, logic as kit cells at transistor level (row power)
 * The specification's power row: typical corner, transistors, at most 250 uW at 2 MS/s, including the
-* reference's current and excluding the aggressor (none here). The SAR logic is the synthesised
-* netlist spice/sar_logic_cells.spice (sky130_fd_sc_hd cells, transistor level), so its own clock
-* and switching power are simulated, not estimated.
+* reference's current and excluding the aggressor (none here). The SAR logic is the routed
+* netlist spice/sar_logic_cells.spice (sky130_fd_sc_hd cells from the OpenROAD flow, its clock tree
+* and port buffers included, transistor level), so its own clock and switching power are
+* simulated, not estimated.
 * Four conversions across the range (centres of codes 20, 100, 160, 240); power averaged over them,
 * 200 .. 2200 ns. Supply current from the drop across each package pin's 0.1 Ohm.
 * Prints total_uw, vdda_uw, vddd_uw, vref_uw, the four codes, and cpu_s_per_us.

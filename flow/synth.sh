@@ -5,9 +5,9 @@
 # sar_logic_cells.spice; the RTL bench (tests/rtl/tb_sar_logic.sv) on the gate-level netlist
 # with the kit's functional Verilog models; OpenSTA (flow/sta.tcl) with three of the kit's
 # Liberty corners: tt_025C_1v80, ss_100C_1v60 (nearest to ss_hot, 1.62 V 105 C) and
-# ff_n40C_1v95 (nearest to ff_cold, the hold corner). Prints cells, gl_failures, slacks,
-# violations and stale_netlist (1 when spice/sar_logic_cells.spice differs from this run's;
-# `make synth` copies it there). Exits non-zero if a step could not run.
+# ff_n40C_1v95 (nearest to ff_cold, the hold corner). Prints cells, gl_failures, slacks and
+# violations. The product's netlist is the routed one (flow/flow.sh, make flow); this one stays in
+# the run folder. Exits non-zero if a step could not run.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 dir=${1:-${SIGNOFF_DIR:-$root/build/synth}}
@@ -43,8 +43,3 @@ for pair in tt:tt_025C_1v80 ss_hot:ss_100C_1v60 ff_cold:ff_n40C_1v95; do
   violations=$((violations + $(echo "$figs" | awk '/slack/ && $3 < 0' | wc -l)))
 done
 echo "violations = $violations"
-if cmp -s sar_logic_cells.spice "$root/spice/sar_logic_cells.spice"; then
-  echo "stale_netlist = 0"
-else
-  echo "stale_netlist = 1"
-fi

@@ -1,15 +1,17 @@
 # mk/logic.mk: targets of the SAR logic, included by the project's Makefile.
 #   make cosim     the Verilator library that d_cosim loads: build/cosim/sar_logic_cosim.so
 #   make rtl-test  the RTL bench (Icarus) in build/rtl-test; prints checks and failures
-#   make synth     Yosys + gate-level bench + OpenSTA in build/synth; copies the netlist to
-#                  spice/sar_logic_cells.spice; prints the cell count, slacks and violations
+#   make synth     Yosys + gate-level bench + OpenSTA in build/synth (the netlist before placement);
+#                  prints the cell count, slacks and violations
+#   make flow      the stock OpenROAD flow in build/flow; copies the routed netlist to
+#                  spice/sar_logic_cells.spice; prints route violations, slacks, cells and area
 
 LOGIC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 COSIM_DIR  := $(LOGIC_ROOT)/build/cosim
 COSIM_LIB  := $(COSIM_DIR)/sar_logic_cosim.so
 LOGIC_RTL  := $(LOGIC_ROOT)/rtl/sar_logic.sv $(LOGIC_ROOT)/rtl/sar_logic_cosim.sv
 
-.PHONY: cosim rtl-test synth
+.PHONY: cosim rtl-test synth flow
 
 cosim: $(COSIM_LIB)
 
@@ -31,4 +33,7 @@ rtl-test:
 
 synth:
 	bash $(LOGIC_ROOT)/flow/synth.sh $(LOGIC_ROOT)/build/synth
-	cp $(LOGIC_ROOT)/build/synth/sar_logic_cells.spice $(LOGIC_ROOT)/spice/sar_logic_cells.spice
+
+flow:
+	bash $(LOGIC_ROOT)/flow/flow.sh $(LOGIC_ROOT)/build/flow
+	cp $(LOGIC_ROOT)/build/flow/sar_logic_cells.spice $(LOGIC_ROOT)/spice/sar_logic_cells.spice

@@ -1,10 +1,10 @@
 * ---------------------------------------------------------------------------------------------
 * scarp_telem.spice: product top, analog core with decoupling and logic
 * ---------------------------------------------------------------------------------------------
-* Every product part: sar_core, the damped decaps of both rails and the synthesised SAR logic,
+* Every product part: sar_core, the damped decaps of both rails and the routed SAR logic,
 * subcircuit sar_logic. The logic's definition is not included here: the power testbench includes
-* the synthesised cells (spice/sar_logic_cells.spice), the other testbenches a d_cosim stand-in
-* with the same ports (benches/logic_cosim.spice).
+* the routed cells (spice/sar_logic_cells.spice, make flow), the other testbenches a d_cosim
+* stand-in with the same ports and timing (benches/logic_cosim.spice).
 .include sar_core.spice
 
 .subckt scarp_telem vinp vinn vref vrefn clk rst_n
