@@ -1,11 +1,7 @@
-# scarp-telem: differential 8-bit 2 MS/s SAR ADC on SKY130.
-#   make tran [CORNER=tt TEMP= VDD=]  the whole converter, logic in d_cosim: its codes and 32-point SNDR
-#   make test                         what CI runs: pytest, the RTL bench, the sign-off
-#   make tables; make size            sizing tables (ngspice) and the size include (Python)
-#   make cosim                        the SAR logic as a d_cosim library (Verilator through vlnggen)
-#   make array; make pex              the drawn CDAC: GDS and DRC; LVS, extraction and its C_T
-#   make fft [N=4096 CORNER=tt]       the real-number model in Icarus: SNDR, SFDR, ENOB, ripple spur, PNG
-#   make crossings; make rsource      outside CI: the crossed corners, the largest source resistance
+# ----------------------------------------------------------------------------------------------
+# Makefile: scarp-telem's builds, benches and sign-off
+# ----------------------------------------------------------------------------------------------
+# `make test` is what CI runs.
 
 PYTHON  ?= python3
 CORNER  ?= tt
@@ -14,6 +10,7 @@ TEMP    ?=
 VDD     ?=
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+export FLOW_HOME ?= /opt/orfs/flow
 export TMPDIR := /tmp
 
 SETUP := build/.setup
@@ -21,6 +18,7 @@ SETUP := build/.setup
 .PHONY: all setup tables size tran fft array pex crossings rsource test pytest signoff clean
 all: tran
 
+# ---- setup and sizing ------------------------------------------------------------------------
 # Python packages, once (the interpreter is the one on PATH, as the benches' post scripts use).
 $(SETUP): requirements.txt
 	mkdir -p build
@@ -28,6 +26,7 @@ $(SETUP): requirements.txt
 	touch $@
 setup: $(SETUP)
 
+# sizing tables (ngspice) and the size include (Python)
 tables: $(SETUP)
 	$(PYTHON) tools/tables.py
 
@@ -37,9 +36,9 @@ size: tables
 include mk/logic.mk
 
 # ---- the main job ---------------------------------------------------------------------------
-# The sndr bench (whole converter, logic in d_cosim, aggressor running) through `signoff sim`: its 32
-# codes, SNDR and sampling delay. CORNER takes a process (tt, ss, ff: ss and ff run their cold
-# corner) or a corner name; TEMP and VDD move it, and the logic's rail follows VDD in the decks.
+# tran: the sndr bench through `signoff sim`, its codes, SNDR and sampling delay. CORNER takes a
+# process (ss and ff run their cold corner) or a corner name; TEMP and VDD move it, and the
+# logic's rail follows VDD in the decks.
 TRAN_CORNER = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss ff,$(CORNER)),$(CORNER)_cold,tt))
 TRAN_DIR    = build/run/tran-$(CORNER)$(if $(TEMP),-$(TEMP)C)$(if $(VDD),-$(VDD)V)
 tran: $(SETUP) cosim array
@@ -48,9 +47,8 @@ tran: $(SETUP) cosim array
 	@grep -h '^# codes' $(TRAN_DIR)/spec/sndr/*/post.log
 
 # ---- the real-number model ------------------------------------------------------------------
-# fft: the model bench at one corner, nominal (its block simulations through `signoff sim`, then the
-# model in Icarus), with N points in its sndr and spur records; prints their figures and writes the
-# spur record's spectrum, build/fft/CORNER/spectrum.png.
+# fft: the model bench at one corner, nominal, with N points in its sndr and spur records; the
+# spur record's spectrum goes to build/fft/CORNER/spectrum.png.
 FFT_DIR = build/fft/$(CORNER)
 fft: $(SETUP) cosim array
 	MODEL_FFT_N=$(N) signoff sim signoff/scarp_telem.toml model --corner $(TRAN_CORNER) --samples 0 -j 1 \
@@ -58,32 +56,30 @@ fft: $(SETUP) cosim array
 	$(PYTHON) model/fft.py $(FFT_DIR)/spec/model/$(TRAN_CORNER) --png $(FFT_DIR)/spectrum.png
 
 # ---- the drawn CDAC ----------------------------------------------------------------------------
-# array: its GDS and Magic's full-rule DRC. pex: the match of the layout with spice/cdac.spice, the
-# capacitance-only extraction build/extracted/cdac.spice, and its top-plate parasitic and bit
-# weights at tt.
 CDAC_GDS := build/layout/cdac.gds
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# GDS and Magic's full-rule DRC
 array: $(SETUP)
 	$(PYTHON) layout/cdac.py --out $(CDAC_GDS)
 	CDAC_GDS=$(CDAC_GDS) $(MAGIC) layout/drc.tcl > build/layout/drc.log 2>&1; status=$$?; \
 	  grep '^drc' build/layout/drc.log; exit $$status
 
+# LVS against spice/cdac.spice, extraction, C_T and bit weights at tt
 pex: array
 	signoff extract signoff/cdac.toml cdac
 	signoff sim signoff/cdac.toml cdac_ct --corner tt -j 1 --out build/pex
 
 # ---- outside CI -------------------------------------------------------------------------------
-# crossings: the blocks' short benches at the crossed corners of signoff/crossings.toml; writes
-# doc/crossings.md.
+# block benches at the crossed corners: doc/crossings.md
 crossings: $(SETUP) cosim array
 	$(PYTHON) tools/crossings.py
 
-# rsource: the largest source resistance that tracks a full-scale step to 0.25 LSB, at the slow
-# corners; writes doc/rsource.md.
+# largest source resistance at the slow corners: doc/rsource.md
 rsource: $(SETUP) array
 	$(PYTHON) tools/rsource.py
 
+# ---- tests and sign-off ----------------------------------------------------------------------
 pytest: $(SETUP) pex
 	$(PYTHON) -m pytest -q tests
 

@@ -1,4 +1,6 @@
-"""agg244 post script: the spread of 32 codes at the centre of code 244 (design review R2)."""
+# ---------------------------------------------------------------------------------------------
+# agg244_post.py: spread of 32 codes at code 244's centre
+# ---------------------------------------------------------------------------------------------
 
 import syspost
 

@@ -1,17 +1,13 @@
-* Aggressor: the specification's test equipment (the architecture, Bench conditions), not product.
-* 32 chains of four sky130_fd_sc_hd__inv_2, 5 fF on each output, their heads driven together by a
-* 13.1 MHz square wave with 100 ps edges, on die vddd and vss. The first edge is at td (5 ns unless
-* the instance says otherwise).
-*
-* Two forms of the same circuit:
-* - aggressor_cells: as written, 32 chains of kit cells (512 transistors);
-* - aggressor: what the system benches run. The 32 chains are identical and driven together, so
-*   every chain's nodes move alike and the chains together draw 32 times one chain's current. One
-*   chain whose inverters are the kit's sky130_fd_sc_hd__inv_2 netlist (its four transistors, the
-*   same models and sizes) with each device m = 32, and 32 x 5 fF on each output, is the same
-*   circuit with 16 transistors instead of 512 (the kit cell's netlist has no other element). It
-*   runs about four times faster; benches/aggressor_check.spice compares the two on the package.
-*   (The one thing it does not copy is each chain's own mismatch draw, which no row uses.)
+* ---------------------------------------------------------------------------------------------
+* aggressor.spice: the benches' digital aggressor, test equipment
+* ---------------------------------------------------------------------------------------------
+* 32 chains of four sky130_fd_sc_hd__inv_2, 5 fF on each output, heads driven together by a
+* 13.1 MHz square wave with 100 ps edges on die vddd and vss; first edge at td.
+
+* ---- aggressor: one chain at m = 32 ---------------------------------------------------------
+* The 32 chains are identical and driven together, so one chain of the kit cell's four transistors
+* at m = 32, with 32 x 5 fF on each output, is the same circuit: 16 transistors instead of 512,
+* about four times faster (aggressor_check). Only each chain's own mismatch draw is lost.
 .subckt aggressor vddd vss td=5n vhigh=1.8
 vhead head vss pulse(0 {vhigh} {td} 100p 100p {0.5/13.1e6 - 100p} {1/13.1e6})
 x1 head n1 vddd vss inv2x32
@@ -32,6 +28,7 @@ x2 vgnd a y vgnd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=32
 x3 y a vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=32
 .ends inv2x32
 
+* ---- aggressor_cells: 32 chains of kit cells ------------------------------------------------
 .subckt aggressor_cells vddd vss td=5n vhigh=1.8
 vhead head vss pulse(0 {vhigh} {td} 100p 100p {0.5/13.1e6 - 100p} {1/13.1e6})
 xc0 head vddd vss chain
@@ -68,6 +65,7 @@ xc30 head vddd vss chain
 xc31 head vddd vss chain
 .ends aggressor_cells
 
+* one chain of four kit inverters
 .subckt chain in vddd vss
 x1 in vss vss vddd vddd n1 sky130_fd_sc_hd__inv_2
 c1 n1 vss 5f

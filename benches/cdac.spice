@@ -1,14 +1,6 @@
 * ---------------------------------------------------------------------------------------------
 * cdac.spice: bit weights and mismatch of the two arrays
 * ---------------------------------------------------------------------------------------------
-* Bit k's decision moves one side's top plate by C_k vref / C_T, 2^k Cu vref / C_T when ideal, and
-* its weight in the differential code is the sum of both sides' steps. With C_T = 254 Cu (the mean
-* unit Cu of each side; the top-plate parasitic would add at most 2 Cu) and 1 LSB = 2 vref / 256,
-*     err_lsb_k = (128 / 254) * ((C_kp / Cu_p - 2^k) + (C_kn / Cu_n - 2^k)).
-* The 127/128 transition's code width less 1 LSB is then (err_lsb_7 - sum of err_lsb_6..1) / 2.
-* A relative bit error e_k = C_k / (2^k Cu) - 1 has sigma_u * sqrt((1 - 2^k/254) / 2^k) for a unit
-* sigma sigma_u, so each sample gives sigma_u from its fourteen bits (pooled) and from bit 1 alone
-* (unit_b1_pct, whose sigma over the samples is sigma_u).
 
 * ---- sources ---------------------------------------------------------------------------------
 * top plates, 1 V AC
@@ -78,6 +70,9 @@ echo "ct_ff = $&ctp_ff"
 echo "ctn_ff = $&ctn_ff"
 
 * bit errors
+* A bit's weight in the code is the sum of both sides' steps. With C_T = 254 Cu (the top-plate
+* parasitic adds at most 2 Cu) and 1 LSB = 2 vref / 256:
+*     err_lsb_k = (128 / 254) * ((C_kp / Cu_p - 2^k) + (C_kn / Cu_n - 2^k))
 * The maxima start at -1 so that a bench that computed no bit fails its max rows.
 let errmax = -1
 let lsbmax = -1
@@ -112,11 +107,13 @@ end
 echo "bit_err_max_pct = $&errmax"
 echo "bit_err_max_lsb = $&lsbmax"
 
-* mid-scale code width
+* mid-scale code width: the 127/128 code's width less 1 LSB
 let dnl_mid = (elsb[7] - (elsb[6]+elsb[5]+elsb[4]+elsb[3]+elsb[2]+elsb[1]))/2
 echo "dnl_mid_lsb = $&dnl_mid"
 
 * unit sigma: pooled over the bits, bit 1 alone, and the kit's
+* A bit's relative error has sigma_u * sqrt((1 - 2^k/254) / 2^k) for a unit sigma sigma_u, so
+* unit_b1_pct's sigma over the samples is sigma_u.
 * The kit's figure is 0.47 %*um over the root of the unit's area, the area read from Cu at the
 * typical 2.00 fF/um^2 (mismatch samples run at tt).
 let usig = 100*sqrt(s2/14)

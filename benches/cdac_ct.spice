@@ -2,10 +2,8 @@ cdac_ct: each top plate's total capacitance and each bit's weight, in unit capac
 * ----------------------------------------------------------------------------------------------
 * cdac_ct.spice: top-plate C_T and bit weights of the array alone
 * ----------------------------------------------------------------------------------------------
-* Two copies of the array: xside_p has topp driven and topn on AC ground, xside_n the reverse.
-* Every other port sits on its own 0 V source, so each source's current is the coupling of the
-* driven top plate to that net. Cu is a side's bit capacitances summed over 254, so
-* ct_cu = C_T / Cu = 254 + Cp/Cu, with Cp all that the top plate sees besides its own bits.
+* Each 0 V source's current is the driven top plate's coupling to its net. Cu is a side's bit
+* capacitances over 254, so ct_cu = C_T / Cu = 254 + Cp/Cu.
 
 * ---- sources, side P driven -------------------------------------------------------------------
 vtp_p  tp_p  0 dc 0.9 ac 1    $ drive
@@ -32,8 +30,8 @@ vb1_n  b1_n  0 0
 vr_n   r_n   0 0              $ dummies
 
 * ---- device under test ------------------------------------------------------------------------
-* Side P's bottom plates on side P's sources in xside_p, side N's in xside_n; the undriven side's
-* bottom plates share its top plate's source, as they are undriven nets on AC ground too.
+* Side P driven in xside_p, side N in xside_n; the undriven side's bottom plates share its top
+* plate's source, as undriven nets on AC ground.
 xside_p tp_p tn_p b7_p b6_p b5_p b4_p b3_p b2_p b1_p tn_p tn_p tn_p tn_p tn_p tn_p tn_p r_p cdac
 xside_n tp_n tn_n tp_n tp_n tp_n tp_n tp_n tp_n tp_n b7_n b6_n b5_n b4_n b3_n b2_n b1_n r_n cdac
 

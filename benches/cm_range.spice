@@ -2,9 +2,6 @@ cm_range: code centres and over-range inputs at input common modes 0.7 and 1.0 V
 * ---------------------------------------------------------------------------------------------
 * cm_range.spice: input common-mode range of the whole converter
 * ---------------------------------------------------------------------------------------------
-* Per common mode, twelve conversions: the centres of codes 2 37 73 109 146 182 218 253, then
-* +1.21, -1.21, +1.5 and -1.5 V differential. Conversions 0..11 at 0.7 V, 12..23 at 1.0 V. The
-* input of conversion i is applied 1 ns after the falling edge that enters DONE of conversion i-1.
 
 * ---- parameters -----------------------------------------------------------------------------
 .param vsup     = {vdd}
@@ -18,6 +15,8 @@ cm_range: code centres and over-range inputs at input common modes 0.7 and 1.0 V
 .include logic_cosim.spice
 
 * ---- sources --------------------------------------------------------------------------------
+* Twelve conversions a common mode, 0.7 V then 1.0 V: the centres of codes 2 37 73 109 146 182
+* 218 253, then +1.21, -1.21, +1.5 and -1.5 V. Each input starts 1 ns after the previous DONE.
 * conversion index, its common mode and its differential input
 .func conv(t) {floor(max(t - 101n, 0) / 500n)}
 .func slot(i) {i - 12 * floor(i / 12)}

@@ -1,4 +1,6 @@
-"""cm_range post script: best-fit line over both common modes, and the over-range codes."""
+# ---------------------------------------------------------------------------------------------
+# cm_range_post.py: best-fit line over both common modes, over-range codes
+# ---------------------------------------------------------------------------------------------
 
 import syspost
 from scarp import best_fit

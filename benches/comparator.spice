@@ -1,67 +1,34 @@
 comparator: strongarm S-curve noise (erf fit in comparator_post.py), decision delay, input capacitance
-* Prints (comparator_post.py adds sigma_mv, offset_mv, the fit's quality and cpu_s_per_us):
-*   delay_ns       strobe rise (50 %) to the outputs' being vdd/2 apart, at +-0.5 LSB (4.6875 mV)
-*                  differential input, the slower sign: the decision (cmp_offset prints the whole chain's
-*                  strobe-to-cmp delay with the sr_latch and clock_buffer)
-*   cin_ff         input-pair gate capacitance seen by inp: the larger of the reset phase (AC at the reset
-*                  operating point, cin_reset_ff) and the integration phase (the input device's cgg at the
-*                  integration instant below, cin_int_ff)
-*   in_<dev>_pa    each strongarm device's channel-noise density (pA/rtHz) from .noise at its bias
-*   gamma_m1       the input device's density over 4kT*gm (the gm-based check of .noise)
-*   in_m1_fc_mhz   the input device's flicker corner; sigma_flicker_mv: the input pair's flicker noise
-*                  referred to the input over 62.5 kHz (one 32-conversion record) to 1 GHz, an estimate:
-*                  it is not injected
-*   offset_search_mv   the input (inp - inn) where the noiseless strongarm flips, by bisection; the
-*                  delay run and the S-curve are taken about it
-*
-* The circuit is the strongarm alone, as the S-curve needs it: its strobe an ideal pulse with 50 ps
-* edges (about the clock_buffer's strobe edge, which cmp_offset prints), each output loaded by 1 fF,
-* the sr_latch's input (one minimum inverter's gates: cmp_offset prints clatch_ff, 0.89 fF at tt). The clock
-* buffer and latch would triple the CPU time of the S-curve and take no part in the decision.
-*
-* Noise (design review R3): each device of the strongarm that conducts gets its channel noise as a
-* seeded trrandom current from drain to source: held steps of ts, sigma = sqrt(S / (2 ts)), S its
-* one-sided .noise density ("id", the kit's channel thermal noise) at the bias of its phase:
-*   integration phase (strobe high): tail, input pair, both latch pairs. Bias: the node voltages of the
-*     noiseless run at the instant the outputs' common mode has fallen to 0.9 vdd (the input pair at its
-*     integration current, the latch nfets conducting, the latch pfets turning on).
-*   reset phase (strobe low): the four reset pfets (triode, Vds = 0), which leave kT/C on their nodes.
-* Each source is gated by its phase (the strobe's level), so a device that is off injects nothing. The
-* latch nfets get their integration-phase density for the whole strobe-high time, which overstates
-* their noise early in the integration, when they are still off.
-* For .noise the strongarm's inner nodes xp, xn and tail (named .global here, so that the bench reaches
-* them) and its outputs are forced through 1 ohm to the sampled voltages (1e12 ohm otherwise). The
-* .noise output weighs the five forcing currents 1, 1, 3, 7, 7 (xp, xn, tail, outp, outn), so each device
-* has a known non-zero gain (the difference of its terminals' weights) and its own contribution is read
-* from ngspice's per-device noise vectors.
-* S-curve: seven inputs, flip point + (0, 3, -2, 1, -3, 2, -1) * dv in that order, one per strobe, nrep
-* strobes each. Its timing follows the corner's measured delay: evaluation 3x the delay + 0.3 ns (an input
-* of 10 uV decides in about 1.7x the 0.5 LSB delay at tt; with 2x, 9 of 3500 strobes were still undecided
-* at ss_cold, the clock's 25 ns high phase being far longer); reset 0.8x the delay, at least 0.7 ns (with
-* 0.84 um reset pfets a 0.7 ns reset leaves 6 uV of memory of the last decision at tt; the post prints
-* memory_mv from the record); ts = delay / 30 (clamped to 10-80 ps), so the integration (about a third
-* of the delay) spans 10 or more noise steps. alterparam + reset apply them. The post checks that every strobe decided (its outputs
-* at least 20 mV apart at the end of the evaluation).
+* ---------------------------------------------------------------------------------------------
+* comparator.spice: strongarm S-curve noise, delay and input capacitance
+* ---------------------------------------------------------------------------------------------
+* The strongarm alone, as the S-curve needs it: an ideal strobe with 50 ps edges (about the
+* clock_buffer's) and 1 fF on each output for the sr_latch's input (0.89 fF at tt, cmp_offset).
+* The buffer and latch would triple the S-curve's CPU time and take no part in the decision.
 
+* ---- options --------------------------------------------------------------------------------
+* inner nodes reached by the .noise bias forcing
 .global xp xn tail
+* the sparse solver: KLU breaks .noise
 .options sparse
-* .noise needs the sparse solver (KLU breaks .noise).
 
+* ---- parameters -----------------------------------------------------------------------------
 .param lsb = {2.4/256}
 .param dv = 0.5m
 .param nrep = 500
-* ts_div: noise step = delay / ts_div (a convergence check halves the step with ts_div = 60)
+* noise step = delay / ts_div (a convergence check halves the step with ts_div = 60)
 .param ts_div = 30
-* strobe timing: first the 20 MHz clock's (25 ns high), then the S-curve's, set by the control section
+* strobe timing: the 20 MHz clock's until the S-curve's
 .param tedge = 50p
 .param tev = {25n - tedge}
 .param trst = {25n - tedge}
 .param ts = 40p
 .param tsc = {tev + trst + 2*tedge}
 .param tch = {50p + tedge + trst/2}
+* noise steps 1.7 ps off the strobe and level edges, so no two breakpoints coincide
 .param tsoff = 1.7p
-* tsoff: the noise steps fall 1.7 ps off the strobe and level edges, so no two breakpoints coincide.
 
+* ---- sources --------------------------------------------------------------------------------
 vddc vddc 0 {vdd}
 * parameters the control section reads
 vp_nrep p_nrep 0 {nrep}
@@ -70,20 +37,19 @@ vp_tsc p_tsc 0 {tsc}
 vp_ts p_ts 0 {ts}
 btk p_tk 0 v = temper + 273.15
 
-* --- strobe: high from tsc-tev (+50 ps) to tsc (+50 ps) of each period; chold holds it high for .noise
+* strobe; chold holds it for .noise
 vsp sp 0 pulse(0 {vdd} {tsc-tev-tedge+50p} {tedge} {tedge} {tev} {tsc})
 vchold chold 0 dc 0
 bstrb strobe 0 v = max(v(sp), v(chold))
 
-* --- inputs: 0.9 V common mode, vdiff = dmode*fix + vos + sc*lev (volts, inp - inn)
-* fix: -0.5 LSB at the first strobe (25 ns), +0.5 LSB at the second (75 ns), -0.5 LSB at the third
+* inputs, vdiff = dmode*fix + vos + sc*lev
+* fix: +-0.5 LSB at the strobes at 25, 75 and 125 ns
 vcm cm 0 0.9
 vfix fix 0 pwl(0 {-lsb/2} 60n {-lsb/2} 60.1n {lsb/2} 110n {lsb/2} 110.1n {-lsb/2})
 vdmode dmode 0 dc 1
 vvos vos 0 dc 0
 vsc sc 0 dc 0
-* lev: one level per strobe period, stepping (10 ps) at tch after each period start, mid-reset; the
-* pattern is delayed by tch so that its repeat (r=0) also falls mid-reset, never at a sample
+* lev: one level a period, stepping mid-reset
 vlev lev 0 pwl(0 0 {tsc-10p} 0 {tsc} {3*dv} {2*tsc-10p} {3*dv} {2*tsc} {-2*dv} {3*tsc-10p} {-2*dv}
 + {3*tsc} {1*dv} {4*tsc-10p} {1*dv} {4*tsc} {-3*dv} {5*tsc-10p} {-3*dv} {5*tsc} {2*dv}
 + {6*tsc-10p} {2*dv} {6*tsc} {-1*dv} {7*tsc-10p} {-1*dv} {7*tsc} 0) r=0 td={tch}
@@ -92,13 +58,17 @@ einp inp_e cm vdiff 0 0.5
 einn inn cm vdiff 0 -0.5
 vacp inp inp_e dc 0 ac 1
 
+* ---- device under test ----------------------------------------------------------------------
 xcmp inp inn strobe outp outn vddc 0 strongarm
 cl_p outp 0 1f
 cl_n outn 0 1f
 bocm ocm 0 v = (v(outp)+v(outn))/2
 bodiff odiff 0 v = abs(v(outp)-v(outn))
 
-* --- forcing network for the .noise bias (1e12 ohm: open in the transients)
+* ---- .noise bias forcing --------------------------------------------------------------------
+* xp, xn, tail and the outputs forced through 1 ohm to their sampled voltages (1e12 ohm, open, in
+* the transients). The weights 1, 1, 3, 7, 7 give every device a known, non-zero gain, the
+* difference of its terminals' weights, so its own part is read from the per-device vectors.
 rf_xp xp f_xp 1e12
 vf_xp f_xp 0 dc 0
 rf_xn xn f_xn 1e12
@@ -111,8 +81,14 @@ rf_outn outn f_outn 1e12
 vf_outn f_outn 0 dc 0
 bsense sense 0 v = v(xp,f_xp) + v(xn,f_xn) + 3*v(tail,f_tail) + 7*v(outp,f_outp) + 7*v(outn,f_outn)
 
-* --- noise injection: unit trrandom x sigma (vk_*, set by the control section) x phase gate
+* ---- noise injection ------------------------------------------------------------------------
+* Each conducting device gets its channel noise as a seeded current, drain to source: steps of ts,
+* sigma = sqrt(S / (2 ts)), S its one-sided .noise density ("id") at its phase's bias, gated by its
+* phase. The latch nfets carry their integration density for the whole strobe-high time, which
+* overstates their noise early in the integration, while they are still off.
+* phase gate
 bge ge 0 v = min(max(v(strobe)/v(vddc), 0), 1)
+* unit draws
 vnz_mt nz_mt 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
 vnz_m1 nz_m1 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
 vnz_m2 nz_m2 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
@@ -124,6 +100,7 @@ vnz_m7 nz_m7 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
 vnz_m8 nz_m8 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
 vnz_m9 nz_m9 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
 vnz_m10 nz_m10 0 dc 0 trrandom(2 {ts} {tsoff} 1 0)
+* sigmas, set by the control section
 vk_mt k_mt 0 dc 0
 vk_m1 k_m1 0 dc 0
 vk_m2 k_m2 0 dc 0
@@ -143,16 +120,17 @@ bn_m3 outp xp i = v(nz_m3)*v(k_m3)*v(ge)
 bn_m4 outn xn i = v(nz_m4)*v(k_m4)*v(ge)
 bn_m5 outp vddc i = v(nz_m5)*v(k_m5)*v(ge)
 bn_m6 outn vddc i = v(nz_m6)*v(k_m6)*v(ge)
-* reset-phase devices
+* reset-phase devices, in triode
 bn_m7 outp vddc i = v(nz_m7)*v(k_m7)*(1-v(ge))
 bn_m8 outn vddc i = v(nz_m8)*v(k_m8)*(1-v(ge))
 bn_m9 xp vddc i = v(nz_m9)*v(k_m9)*(1-v(ge))
 bn_m10 xn vddc i = v(nz_m10)*v(k_m10)*(1-v(ge))
 
+* ---- control --------------------------------------------------------------------------------
 .control
 set noaskquit
 * Numbers that cross plots or the reset are kept as strings (set): a vector belongs to its plot.
-* ---------- reset-phase operating point and input capacitance
+* reset-phase operating point and input capacitance
 op
 let v0 = v(vddc)
 set vddv = "$&v0"
@@ -167,7 +145,7 @@ set cgg_reset = "$&v0"
 ac lin 1 10meg 10meg
 let v0 = abs(imag(i(vacp)))/(2*pi*1e7)
 set cin_reset = "$&v0"
-* ---------- offset of the noiseless strongarm by bisection, one strobe (at 25 ns) a step
+* noiseless offset, one strobe a bisection step
 alter vdmode dc = 0
 save v(outp) v(outn)
 set lo = -30e-3
@@ -194,21 +172,20 @@ echo "offset_search_mv = $&v0"
 alter vvos dc = $vflips
 alter vdmode dc = 1
 delete all
-* ---------- noiseless run, strobes at 25, 75, 125 ns, +-0.5 LSB about the flip point: delay,
-* integration-instant bias, reset bias
+* noiseless delay run
 save v(strobe) v(ocm) v(odiff) v(outp) v(outn) v(xp) v(xn) v(tail)
 + @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[cgg]
 tran 10p 140n
 let vh = 0.5*$vddv
 let v90 = 0.9*$vddv
-* +0.5 LSB at the second strobe (outp falls), -0.5 LSB at the third (outn falls): the decision is
-* made when the outputs are vdd/2 apart (both outputs first fall together, whatever the input)
+* decision delay, the slower sign: outputs vdd/2 apart, as both first fall together
 meas tran drise trig v(strobe) val=$&vh rise=1 td=70n targ v(odiff) val=$&vh rise=1 td=70n
 meas tran dfall trig v(strobe) val=$&vh rise=1 td=120n targ v(odiff) val=$&vh rise=1 td=120n
 let v0 = max(drise, dfall)
 set dv_s = "$&v0"
 let delay_ns = 1e9*v0
 echo "delay_ns = $&delay_ns"
+* integration bias at ocm = 0.9 vdd
 meas tran tint when v(ocm)=$&v90 fall=1 td=75n
 meas tran b_xp find v(xp) at=$&tint
 meas tran b_xn find v(xn) at=$&tint
@@ -217,6 +194,7 @@ meas tran b_outp find v(outp) at=$&tint
 meas tran b_outn find v(outn) at=$&tint
 meas tran gm_m1 find @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] at=$&tint
 meas tran cgg_int find @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[cgg] at=$&tint
+* reset bias
 meas tran r_xp find v(xp) at=70n
 set r_xps = "$&r_xp"
 meas tran r_xn find v(xn) at=70n
@@ -228,6 +206,7 @@ set r_outps = "$&r_outp"
 meas tran r_outn find v(outn) at=70n
 set r_outns = "$&r_outn"
 set gm_m1s = "$&gm_m1"
+* input capacitance, the larger of reset and integration
 let cin_ff = 1e15*max($cin_reset, cgg_int)
 let cin_reset_ff = 1e15*$cin_reset
 let cgg_reset_ff = 1e15*$cgg_reset
@@ -236,7 +215,7 @@ echo "cin_ff = $&cin_ff"
 echo "cin_reset_ff = $&cin_reset_ff"
 echo "cgg_reset_ff = $&cgg_reset_ff"
 echo "cin_int_ff = $&cin_int_ff"
-* ---------- channel-noise densities at the integration-phase bias (strobe high, nodes forced)
+* integration-phase densities: strobe high, nodes forced
 alter vdmode dc = 0
 alter vchold dc = $vddv
 alter vf_xp dc = $&b_xp
@@ -267,10 +246,11 @@ let v0 = ("onoise.m.xcmp.xm5.msky130_fd_pr__pfet_01v8.id"/7)^2
 set s_m5 = "$&v0"
 let v0 = ("onoise.m.xcmp.xm6.msky130_fd_pr__pfet_01v8.id"/7)^2
 set s_m6 = "$&v0"
+* flicker at 1 MHz
 noise v(sense) vacp lin 1 1meg 1meg 1
 let v0 = ("onoise.m.xcmp.xm1.msky130_fd_pr__nfet_01v8.1overf"/2)^2
 set s_m1f1m = "$&v0"
-* ---------- reset-phase densities of the reset pfets (strobe low, nodes at their reset voltages)
+* reset-phase densities: strobe low, nodes at reset
 alter vchold dc = 0
 alter vf_xp dc = $r_xps
 alter vf_xn dc = $r_xns
@@ -287,14 +267,20 @@ let v0 = ("onoise.m.xcmp.xm9.msky130_fd_pr__pfet_01v8.id"/1)^2
 set s_m9 = "$&v0"
 let v0 = ("onoise.m.xcmp.xm10.msky130_fd_pr__pfet_01v8.id"/1)^2
 set s_m10 = "$&v0"
+* gm-based check of .noise, flicker corner
 let v0 = $s_m1/(4*1.380649e-23*$tkv*$gm_m1s)
 echo "gamma_m1 = $&v0"
 let v0 = $s_m1f1m/$s_m1
 echo "in_m1_fc_mhz = $&v0"
-* flicker of the pair at the input: 2 S_1/f(1 MHz) 1 MHz / gm^2 per unit of ln f, 62.5 kHz to 1 GHz
+* Pair flicker at the input, 2 S_1/f(1 MHz) 1 MHz / gm^2 per unit of ln f from 62.5 kHz (one
+* record) to 1 GHz: an estimate, not injected.
 let v0 = 1e3*sqrt(2*$s_m1f1m*1e6/($gm_m1s^2)*ln(1e9/62.5e3))
 echo "sigma_flicker_mv = $&v0"
-* ---------- the S-curve's timing from this corner's delay; alterparam + reset rebuild the circuit
+* S-curve timing from this corner's delay
+* Evaluation 3x the delay + 0.3 ns: 10 uV decides in about 1.7x the 0.5 LSB delay at tt, and with
+* 2x, 9 of 3500 strobes were undecided at ss_cold. Reset 0.8x the delay, at least 0.7 ns, which
+* leaves 6 uV of memory at tt. ts = delay / 30, within 10-80 ps, puts 10 or more noise steps in
+* the integration. alterparam + reset rebuild the circuit.
 let v0 = 3*$dv_s + 0.3e-9
 set tevv = "$&v0"
 let v0 = max(0.8*$dv_s, 0.7e-9)
@@ -312,6 +298,7 @@ let v0 = 1e9*$tscv
 echo "scurve_tsc_ns = $&v0"
 let v0 = 1e12*$tsv
 echo "scurve_ts_ps = $&v0"
+* densities and injected sigmas
 let v0 = 1e12*sqrt($s_mt)
 echo "in_mt_pa = $&v0"
 let v0 = sqrt($s_mt/(2*$tsv))
@@ -356,7 +343,7 @@ let v0 = 1e12*sqrt($s_m10)
 echo "in_m10_pa = $&v0"
 let v0 = sqrt($s_m10/(2*$tsv))
 set sig_m10 = "$&v0"
-* ---------- the S-curve: noise on, seven levels around the flip point
+* S-curve, noise on
 alter vvos dc = $vflips
 alter vsc dc = 1
 alter vdmode dc = 0

@@ -1,24 +1,7 @@
 #!/usr/bin/env python3
-"""S-curve fit for benches/comparator.spice: reads what the deck wrote in $SIGNOFF_DIR and prints
-
-    sigma_mv            input-referred noise sigma, from a probit (erf) maximum-likelihood fit of P(cmp = 1)
-    sigma_err_mv        its standard error (Fisher information of the fit)
-    offset_mv           the input (inp - inn) where P(cmp = 1) = 0.5, in the noisy run
-    fit_chi2_dof        Pearson chi-square of the counts against the fit, per degree of freedom
-    fit_max_dev_sigma   the largest distance of a level's count from the fit, in binomial sigmas
-    memory_mv           flip point after a 0 less flip point after a 1 (the previous strobe's decision):
-                        the bench's short reset must leave none
-    scurve_levels, scurve_strobes_per_level, undecided
-    cpu_s_per_us        ngspice's total analysis time over all simulated transient time
-
-The deck's file comparator_scurve.txt holds, for each strobe k (sampled 50 ps before the strobe
-falls): the input level (relative to the flip point), outp, outn and the flip point itself. A strobe
-is undecided when |outp - outn| < 20 mV at that instant (past that the latch regenerates by itself:
-its own noise over one regeneration time constant is a few uV on the outputs). An undecided strobe
-carries no decision and is left out of the fit; more than MAX_UNDECIDED of them (0.15 % of the 3500
-strobes) means the evaluation is too short for the corner, and the script exits non-zero, as it
-does when fewer than two levels lie strictly between P = 0 and P = 1.
-"""
+# ---------------------------------------------------------------------------------------------
+# comparator_post.py: probit fit of the comparator bench's S-curve
+# ---------------------------------------------------------------------------------------------
 
 import math
 import os
@@ -28,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+# 0.15 % of the 3500 strobes; more mean the evaluation is too short for the corner
 MAX_UNDECIDED = 5
 
 
@@ -75,8 +59,10 @@ def tally(x, ones):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     data = np.loadtxt(folder / "comparator_scurve.txt")
-    # columns: time, lev, time, outp, time, outn, time, vos; row 0 is t = 0, before the first strobe
+    # one row a strobe, 50 ps before it falls: time, lev, time, outp, time, outn, time, vos;
+    # row 0 is t = 0, before the first strobe
     lev, outp, outn, vflip = data[1:, 1], data[1:, 3], data[1:, 5], data[1:, 7]
+    # past 20 mV the latch regenerates by itself; an undecided strobe is left out of the fit
     decided = np.abs(outp - outn) > 0.02
     # outp falls when v(inp) > v(inn): that strobe gives cmp = 1
     ones = outp < outn
@@ -100,6 +86,7 @@ def main():
               f"{inside} levels strictly between 0 and 1", file=sys.stderr)
         return 1
     a, b, cov, p = probit_fit(levels, n, k)
+    # sigma and offset; chi-square and the worst level's distance, in binomial sigmas
     sigma, offset = 1 / b, -a / b
     sigma_err = math.sqrt(cov[1, 1]) / b ** 2
     chi2 = float(np.sum((k - n * p) ** 2 / (n * p * (1 - p))))

@@ -1,4 +1,6 @@
-"""Post script of the block benches: the CPU time of the deck's analyses."""
+# ---------------------------------------------------------------------------------------------
+# cpu_post.py: CPU time of a block bench's analyses
+# ---------------------------------------------------------------------------------------------
 
 import syspost
 

@@ -1,47 +1,49 @@
 dac_settle bench: bit 7's driver into its 128 units, the rest of the array as the series load
-* First-cut figure for the settling budget (the architecture, Budgets: tau_DAC <= 3 ns at
-* ss_hot, 0.25 LSB inside 25 ns); the system settle bench with the package is separate.
-* The array as the sign-off gives it (the drawn array's capacitance-only extraction, with its
-* plates' wiring) with one dac_driver a side; the other bits' drivers hold their plates on vrefn,
-* so bit 7's current returns through them as in the converter. Top plates carry an open tgate each
-* (its b-side junctions) and 10 fF for the comparator input; no wiring outside the array.
-* Reference: ideal 1.2 V between vref and vrefn, vrefn at bench ground; no package.
-* Sequence: tgates close on 0.9 V until 5 ns (bit 7 at vref, the SAMPLE pattern); in7 rises at
-* 20 ns (out7 to vrefn, topp falls ~0.6 V) and falls at 220 ns (out7 back to vref); 100 ps edges.
-* Prints tau_fall_ns and tau_rise_ns (topp's tail, (t at 1 % - t at 10 % of the step) / ln 10),
-* tau_ns (the larger), err_fall_lsb and err_rise_lsb (|topp - its value 180 ns after the edge|,
-* 25 ns after the input edge's start, in LSB = vref/256 = 4.69 mV a side), err_lsb (the larger)
-* and out7_err_lsb (the bottom plate's own error at 25 ns, same unit, larger of both edges).
+* ---------------------------------------------------------------------------------------------
+* dac_settle.spice: bit 7's driver settling into the extracted array
+* ---------------------------------------------------------------------------------------------
+* Budget: tau_DAC <= 3 ns at ss_hot, 0.25 LSB inside 25 ns. The other bits' drivers hold their
+* plates on vrefn, so bit 7's current returns through them as in the converter. Ideal reference,
+* no package and no wiring outside the array.
 
+* ---- options --------------------------------------------------------------------------------
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
+
+* ---- sources and loads ----------------------------------------------------------------------
+* supplies and reference
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
 vvrefn vrefn 0 0
 vvref vref vrefn {vref}
 vcm cm 0 0.9
+* comparator input
 cin_p topp 0 10f
 cin_n topn 0 10f
 
-* tgate gates: closed until 5 ns, then open
+* tgates, open from 5 ns
 ven en 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 venb en_b 0 pwl(0 0 5n 0 5.1n {vdd})
 xswp cm topp en en_b vdd 0 tgate
 xswn cm topn en en_b vdd 0 tgate
 
-* bit 7 input, P side: 0 (plate at vref) until 20 ns, vddd until 220 ns, then 0 again
+* bit 7 steps at 20 and 220 ns
 vin7 in7 0 pwl(0 0 20n 0 20.1n {vddd} 220n {vddd} 220.1n 0)
 vhi hi 0 {vddd}
 vlo lo 0 0
+
+* ---- device under test ----------------------------------------------------------------------
 xdrvp in7 hi hi hi hi hi hi bp7 bp6 bp5 bp4 bp3 bp2 bp1 vref vrefn dac_driver
 xdrvn lo hi hi hi hi hi hi bn7 bn6 bn5 bn4 bn3 bn2 bn1 vref vrefn dac_driver
 xdac topp topn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn7 bn6 bn5 bn4 bn3 bn2 bn1 vrefn cdac
 
+* ---- control --------------------------------------------------------------------------------
 .control
 set noaskquit
 save v(topp) v(bp7) v(in7)
 tran 20p 420n 0 20p
+* 1 LSB a side, vref/256
 let lsb = 1.2/256
-* falling step of topp: start before the edge, final 180 ns after it
+* falling step of topp: before the edge, and 180 ns after
 meas tran vf0 find v(topp) at=19n
 meas tran vf1 find v(topp) at=200n
 meas tran of1 find v(bp7) at=200n
@@ -61,6 +63,7 @@ meas tran tr10 when v(topp)=$&th10r rise=1 td=219n
 meas tran tr01 when v(topp)=$&th01r rise=1 td=219n
 meas tran vr25 find v(topp) at=245n
 meas tran or25 find v(bp7) at=245n
+* tau, the slower edge
 let tauf = 1e9*(tf01 - tf10)/ln(10)
 let taur = 1e9*(tr01 - tr10)/ln(10)
 let tau = tauf
@@ -74,6 +77,7 @@ end
 if taur <= 0
   let tau = -1
 end
+* errors 25 ns after each edge
 let step_v = vf0 - vf1
 let ef = abs(vf25 - vf1)/lsb
 let er = abs(vr25 - vr1)/lsb

@@ -1,9 +1,6 @@
-"""dcl post script: the best-fit line of each 32-conversion record (scarp.best_fit).
-
-Prints fit_err_lsb and gain_err_pct, each the worse of records A (codes 8k+4) and B (codes
-8k + (k mod 8)), then each record's own figures, its gain and end codes (design review R1), and the
-CPU time per simulated microsecond.
-"""
+# ---------------------------------------------------------------------------------------------
+# dcl_post.py: best-fit line of each 32-conversion record
+# ---------------------------------------------------------------------------------------------
 
 import syspost
 from scarp import best_fit
@@ -22,6 +19,7 @@ for name, part in (("a", slice(0, 32)), ("b", slice(32, 64))):
     syspost.say(f"gain_{name}_codes_per_v", fit["gain_codes_per_v"])
     syspost.say(f"first_code_{name}", fit["first_code"])
     syspost.say(f"last_code_{name}", fit["last_code"])
+# the worse of the two records
 syspost.say("fit_err_lsb", max(fit["fit_err_lsb"] for fit in fits.values()))
 syspost.say("gain_err_pct", max((fit["gain_err_pct"] for fit in fits.values()), key=abs))
 syspost.say("cpu_s", syspost.cpu_seconds())

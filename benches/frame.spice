@@ -1,18 +1,8 @@
 * ---------------------------------------------------------------------------------------------
 * frame.spice: product top inside the system benches' test equipment
 * ---------------------------------------------------------------------------------------------
-* Included by every system bench; not product. The including deck defines:
-*   nodes ain_p, ain_n   the bench generator's two outputs (common mode 0.9 V), before its 50 Ohm
-*   .param vsup          centre of both bench supplies (the corner's vdd, or moved in for ripple)
-*   .param rip_amp       1 MHz ripple amplitude on both bench supplies, in phase (0: none)
-*   .param rip_on        the ripple's start, at a rising zero crossing (its peak is 250 ns later)
-*   .param sigma_on      1: inject the declared comparator noise and kT/C; 0: none
-*   .param t_slow        from this falling clock edge on, the clock's low phase lasts 400 ns
-*   and the logic: benches/logic_cosim.spice (d_cosim) or spice/sar_logic_cells.spice (cells)
-* Timing: the 20 MHz clock rises at 25 ns + k*50 ns and the registers change on its falling edge.
-* rst_n is low over the falling edges at 50 .. 150 ns and released at 175 ns. Conversion i samples
-* at the falling edge at 200 ns + i*500 ns; its code is in dout while valid is high, 600..650 ns +
-* i*500 ns. Decks read code i at 625 ns + i*500 ns and change a DC input at 601 ns + (i-1)*500 ns.
+* The including deck drives ain_p and ain_n, sets vsup, rip_amp, rip_on, sigma_on and t_slow, and
+* includes the logic (benches/logic_cosim.spice or spice/sar_logic_cells.spice).
 
 * ---- includes -------------------------------------------------------------------------------
 .include package.spice
@@ -29,10 +19,11 @@
 * with "timestep too small" at 7.4501 us on the aggressor's head source. KLU: 16 % faster than
 * the sparse solver on these decks.
 .options method=gear rshunt=1e12 klu
-* The top plates, for the noise coupling and the probes
+* top plates, for noise and probes
 .global top_p top_n
 
 * ---- bench supplies and reference -----------------------------------------------------------
+* 1 MHz ripple from rip_on, in phase
 bsupa vdda_b 0 v = {vsup} + {rip_amp} * (time > {rip_on}) * sin(2 * pi * 1meg * (time - {rip_on}))
 bsupd vddd_b 0 v = {vsup} + {rip_amp} * (time > {rip_on}) * sin(2 * pi * 1meg * (time - {rip_on}))
 vrefb vref_b 0 {vref}
@@ -41,16 +32,19 @@ xpkg vdda_b vddd_b vref_b 0 vdda vddd vref vrefn vss package
 * ---- clock and reset ------------------------------------------------------------------------
 * 20 MHz, 50 %, 100 ps edges; after t_slow, 25 ns high and 400 ns low. The edges start 1.3 ps
 * after the round times: at the round times ngspice stopped with "timestep too small" on die vss.
+* Conversion i samples at the falling edge at 200 ns + i*500 ns; its code is in dout while valid
+* is high, 600..650 ns + i*500 ns.
 vclkf clkf 0 pulse(0 {vsup} 25.0013n 100p 100p 24.9n 50n)
 vclks clks 0 pulse(0 {vsup} {t_slow + 400.0013n} 100p 100p 24.9n 425n)
 bclk  clk_b 0 v = time < {t_slow} + 1n ? v(clkf) : v(clks)
 rclk  clk_b clk 50
+* reset released at 175 ns
 vrst  rst_n 0 pwl(0 0 175n 0 175.1n {vsup})
 * half the rail, for the decks' threshold measurements
 vhalf half 0 {vsup/2}
 
 * ---- noise draws ----------------------------------------------------------------------------
-* Seeded unit draws (benches/noise_seq.spice, generated), the same that the real-number model reads
+* seeded draws, shared with the model
 xseq nz_seq kt_p kt_n noise_seq
 
 * ---- inputs ---------------------------------------------------------------------------------
@@ -60,7 +54,7 @@ xseq nz_seq kt_p kt_n noise_seq
 .param ktc_sigma = {sigma_on * sqrt(1.380649e-23 * 378.15 / 5.1e-12)}
 bktp ain_pk ain_p v = {ktc_sigma} * v(kt_p)
 bktn ain_nk ain_n v = {ktc_sigma} * v(kt_n)
-* generator's source impedance
+* generator's 50 Ohm
 rinp ain_pk vinp 50
 rinn ain_nk vinn 50
 
@@ -69,7 +63,7 @@ xtop vinp vinn vref vrefn clk rst_n dout7 dout6 dout5 dout4 dout3 dout2 dout1 do
 + vdda vddd vss scarp_telem
 
 * ---- comparator noise -----------------------------------------------------------------------
-* Injected only while the switches are open (sample low).
+* injected while the switches are open
 bwin win 0 v = {sigma_on} * (v(xtop.sample) < {vsup/2})
 xnz top_p top_n win nz_seq noise_inj
 

@@ -1,37 +1,39 @@
 logic_cells: the synthesised SAR logic at transistor level, 2 conversions against an ideal comparator
-* spice/sar_logic_cells.spice (make synth) as sky130_fd_sc_hd cells on vddd; the runner supplies
-* the kit's cell netlists. An ideal sampled input, DAC and comparator (as benches/cosim_smoke.spice)
-* close the loop. Converts the centres of codes 85 and 170 (alternate bits: every DAC register
-* moves) and prints code0, code1, failures and the logic's average supply current over the two
-* conversions, i_vddd_ua (clock buffer and 33 flops included; the bench clock drives one
-* clkbuf_4 input; loads below).
-*
-* Timing as cosim_smoke: clk rises at 0 and falls at 25 ns + 50 ns k; rst_n low from 0 (the cells'
-* reset is a level, so the flops start known) to 110 ns; conversion n samples at 125 ns + 500 ns n
-* and is read at valid's falling edge, 575 ns + 500 ns n.
+* ---------------------------------------------------------------------------------------------
+* logic_cells.spice: the logic's kit cells in an ideal loop
+* ---------------------------------------------------------------------------------------------
+* The runner supplies the kit's cell netlists.
 
+* ---- includes -------------------------------------------------------------------------------
 .include ../spice/sar_logic_cells.spice
 
+* ---- parameters -----------------------------------------------------------------------------
 .param vsup = {vddd}
 .param lsb = {2.4/256}
+
+* ---- sources --------------------------------------------------------------------------------
+* supply and reference
 vvddd vddd 0 {vddd}
 vvref vref 0 {vref}
+* 20 MHz clock, rising at 0
 vclk clk 0 pulse(0 {vddd} 0 100p 100p 24.9n 50n)
+* low from 0: the cells' reset is a level, so the flops start known
 vrst rst_n 0 pwl(0 0 110n 0 110.1n {vddd})
 
-* Differential input: code 85's centre, then code 170's from 325 ns (after the first sampling).
+* centres of codes 85 and 170, alternate bits, so every DAC register moves
 vind vind 0 pwl(0 {(85-127.5)*lsb} 325n {(85-127.5)*lsb} 326n {(170-127.5)*lsb})
 binp inp 0 v = 0.9 + v(vind)/2
 binn inn 0 v = 0.9 - v(vind)/2
 
-* Ideal sampling switch onto 1 pF while sample is high (0.1 ns time constant).
+* ---- ideal analog parts ---------------------------------------------------------------------
+* sampling switch onto 1 pF
 .model m_track sw vt={vddd/2} vh=0 ron=100 roff=1e12
 strackp inp hp sample 0 m_track
 strackn inn hn sample 0 m_track
 chp hp 0 1p
 chn hn 0 1p
 
-* Ideal DAC, C_T = 256 Cu: bit k is 1 when its _b output is low; the SAMPLE pattern has bit 7 at 1.
+* DAC, C_T = 256 Cu
 btopp topp 0 v = v(hp) + v(vref)/256 * (128*(v(dacp_b7)<v(vddd)/2) + 64*(v(dacp_b6)<v(vddd)/2)
 + + 32*(v(dacp_b5)<v(vddd)/2) + 16*(v(dacp_b4)<v(vddd)/2) + 8*(v(dacp_b3)<v(vddd)/2)
 + + 4*(v(dacp_b2)<v(vddd)/2) + 2*(v(dacp_b1)<v(vddd)/2) - 128)
@@ -39,7 +41,7 @@ btopn topn 0 v = v(hn) + v(vref)/256 * (128*(v(dacn_b7)<v(vddd)/2) + 64*(v(dacn_
 + + 32*(v(dacn_b5)<v(vddd)/2) + 16*(v(dacn_b4)<v(vddd)/2) + 8*(v(dacn_b3)<v(vddd)/2)
 + + 4*(v(dacn_b2)<v(vddd)/2) + 2*(v(dacn_b1)<v(vddd)/2) - 128)
 
-* Ideal comparator: decision at the rising edge, held until the next (master-slave switches).
+* comparator, master-slave
 bdec dec 0 v = (v(topp) > v(topn)) ? v(vddd) : 0
 .model m_clkhi sw vt={vddd/2} vh=0 ron=100 roff=1e12
 .model m_clklo sw vt={-vddd/2} vh=0 ron=100 roff=1e12
@@ -48,18 +50,16 @@ ccm cm 0 10f
 ebuf cmb 0 cm 0 1
 sslave cmb cmps clk 0 m_clkhi
 ccmp cmps 0 10f
-* cmp reaches the cells through a 100 ps edge-rate buffer: an ideal step would inject the
-* comparator's full swing into the D pins in zero time.
+* cmp through a 100 ps edge: an ideal step would put the full swing on the D pins in zero time
 ecmp cmpr 0 cmps 0 1
 rcmp cmpr cmp 1k
 ccmpf cmp 0 100f
 
-* The logic, on vddd and ground.
+* ---- device under test ----------------------------------------------------------------------
 xlogic clk rst_n cmp sample dacp_b7 dacp_b6 dacp_b5 dacp_b4 dacp_b3 dacp_b2 dacp_b1
 + dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vddd 0 sar_logic
-* Loads: 10 fF on each DAC output (a driver input and its wire, as in flow/sta.tcl), 5 fF on the
-* others.
+* DAC outputs: a driver input and its wire
 cl_p7 dacp_b7 0 10f
 cl_p6 dacp_b6 0 10f
 cl_p5 dacp_b5 0 10f
@@ -74,6 +74,7 @@ cl_n4 dacn_b4 0 10f
 cl_n3 dacn_b3 0 10f
 cl_n2 dacn_b2 0 10f
 cl_n1 dacn_b1 0 10f
+* other outputs
 cl_s sample 0 5f
 cl_v valid 0 5f
 cl_d7 dout7 0 5f
@@ -85,14 +86,18 @@ cl_d2 dout2 0 5f
 cl_d1 dout1 0 5f
 cl_d0 dout0 0 5f
 
+* ---- measurements ---------------------------------------------------------------------------
+* dout as a number, and valid over vddd
 .include dout_code.spice
 bvn vn 0 v = v(valid)/v(vddd)
 
+* ---- control --------------------------------------------------------------------------------
 .control
 save code vn sample i(vvddd)
 * Largest step 0.5 ns (edges are breakpoints or timestep-controlled): at tt it gave the same codes
 * and i_vddd_ua within 1 % of a 50 ps step, in 80 s instead of 8 minutes.
 tran 0.5n 1.2u
+* each code at valid's falling edge
 compose expect values 85 170
 let nfail = 0
 let n = 0
@@ -109,7 +114,7 @@ while n < 2
   let n = n + 1
 end
 meas tran t_sample0 when v(sample)=0.9 fall=1
-* Average current from vddd over the two conversions, 125 ns to 1125 ns (into the cells: -i).
+* logic supply current
 let i_avg = 1
 meas tran i_avg avg i(vvddd) from=125n to=1125n
 if i_avg > 0

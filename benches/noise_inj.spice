@@ -1,14 +1,9 @@
 * ---------------------------------------------------------------------------------------------
 * noise_inj.spice: declared comparator noise, coupled onto the top plates
 * ---------------------------------------------------------------------------------------------
-* Test equipment. The testbenches cannot put a series source inside the analog top, so a seeded
-* gaussian (nz: one unit draw a clock, from benches/noise_seq.spice) drives the two top plates
-* through 1 fF each, half the value on each in opposite signs: the differential noise has
-* sigma_inj and the common mode none. A drive v on cc moves a floating plate of total capacitance
-* ct by v * cc / (ct + cc), so the drive is scaled by (ct + cc) / cc. Each value is held one clock
-* period and changes a quarter period before each strobe, in the comparator's reset and after the
-* DAC has moved. win is 1 while the switches are open; while they track, nothing is injected.
-* The 1 fF counts in the benches' Cp.
+* Test equipment. A bench cannot put a series source inside the analog top, so the draws nz
+* (benches/noise_seq.spice) reach the plates through 1 fF each, half on each in opposite signs,
+* scaled by (ct + cc) / cc. win is 1 while the switches are open. The 1 fF counts in the Cp.
 .subckt noise_inj topp topn win nz
 
 * ---- parameters -----------------------------------------------------------------------------
@@ -26,8 +21,8 @@ bdp dp0 0 v =  0.5 * v(nz) * v(win) * {drive}
 bdn dn0 0 v = -0.5 * v(nz) * v(win) * {drive}
 
 * ---- edge filter ----------------------------------------------------------------------------
-* 0.1 ns on every step of the drive: an instant step through 1 fF once put bottom plates 1 V
-* outside the reference for one time point
+* 0.1 ns: an instant step through 1 fF once put bottom plates 1 V outside the reference for one
+* time point
 rfp dp0 dp 100
 cfp dp  0  1p
 rfn dn0 dn 100

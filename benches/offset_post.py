@@ -1,4 +1,6 @@
-"""offset post script: the converter's offset from eight conversions spread over one LSB about 0 V."""
+# ---------------------------------------------------------------------------------------------
+# offset_post.py: converter offset from eight conversions over one LSB
+# ---------------------------------------------------------------------------------------------
 
 import syspost
 
@@ -8,6 +10,7 @@ if len(rows["code"]) != 8:
     raise SystemExit(f"post: offset needs 8 conversions, codes.txt has {len(rows['code'])}")
 estimates = [v / LSB + 127.5 - code for v, code in zip(rows["input_v"], rows["code"])]
 offset = sum(estimates) / len(estimates)
+# positive: the 127/128 edge sits above 0 V
 syspost.say("offset_signed_lsb", offset)
 syspost.say("offset_lsb", abs(offset))
 syspost.say("cpu_s", syspost.cpu_seconds())

@@ -1,9 +1,8 @@
 * ---------------------------------------------------------------------------------------------
 * package.spice: package model of the supply and reference pins
 * ---------------------------------------------------------------------------------------------
-* Test equipment, not product. Every pin is 0.1 Ohm + 1 nH in series; each supply and reference
-* pad carries 1 pF to die vss. The bench reference's return (its ground, vrefn_b) reaches die vrefn
-* through its own pin; bench ground 0 reaches die vss through the one shared vss pin.
+* Test equipment. The reference's return vrefn_b has its own pin; bench ground 0 reaches die vss
+* through the one shared vss pin.
 .subckt package vdda_b vddd_b vref_b vrefn_b vdda vddd vref vrefn vss
 
 * analog supply

@@ -1,28 +1,34 @@
 power: supply and reference power at 2 MS/s, logic as kit cells at transistor level (row power)
-* The specification's power row: typical corner, transistors, at most 250 uW at 2 MS/s, including the
-* reference's current and excluding the aggressor (none here). The SAR logic is the routed
-* netlist spice/sar_logic_cells.spice (sky130_fd_sc_hd cells from the OpenROAD flow, its clock tree
-* and port buffers included, transistor level), so its own clock and switching power are
-* simulated, not estimated.
-* Four conversions across the range (centres of codes 20, 100, 160, 240); power averaged over them,
-* 200 .. 2200 ns. Supply current from the drop across each package pin's 0.1 Ohm.
-* Prints total_uw, vdda_uw, vddd_uw, vref_uw, the four codes, and cpu_s_per_us.
+* ---------------------------------------------------------------------------------------------
+* power.spice: supply and reference power at 2 MS/s
+* ---------------------------------------------------------------------------------------------
+* The logic is the routed cells at transistor level, so its clock and switching power are
+* simulated, not estimated. No aggressor.
+
+* ---- parameters -----------------------------------------------------------------------------
 .param vsup = {vdd}
 .param rip_amp = 0
 .param rip_on = 0
 .param sigma_on = 1
 .param t_slow = 1
+
+* ---- includes -------------------------------------------------------------------------------
 .include frame.spice
 .include ../spice/sar_logic_cells.spice
+
+* ---- sources --------------------------------------------------------------------------------
+* centres of codes 20, 100, 160 and 240
 .func conv(t) {floor(max(t - 101n, 0) / 500n)}
 .func pick(i) {i < 0.5 ? 20 : i < 1.5 ? 100 : i < 2.5 ? 160 : 240}
 .func centre(c) {(c + 0.5 - 128) * 2.4 / 256}
 bvp ain_p 0 v = 0.9 + 0.5 * centre(pick(conv(time)))
 bvn ain_n 0 v = 0.9 - 0.5 * centre(pick(conv(time)))
 
+* ---- control --------------------------------------------------------------------------------
 .control
 tran 0.5n 2.21u
 rusage time
+* power from the package's 0.1 Ohm drops
 let pa = v(vdda_b) * (v(vdda_b) - v(xpkg.pa)) / 0.1
 let pd = v(vddd_b) * (v(vddd_b) - v(xpkg.pd)) / 0.1
 let pr = -v(vref_b) * i(vrefb)
@@ -34,6 +40,7 @@ let vddd_uw = vddd_w * 1e6
 let vref_uw = vref_w * 1e6
 let total_uw = vdda_uw + vddd_uw + vref_uw
 print vdda_uw vddd_uw vref_uw total_uw
+* codes
 meas tran code0 find v(code) at=625n
 meas tran code1 find v(code) at=1125n
 meas tran code2 find v(code) at=1625n

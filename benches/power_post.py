@@ -1,4 +1,7 @@
-"""power post script: the CPU time per simulated microsecond (the deck prints the power itself)."""
+# ---------------------------------------------------------------------------------------------
+# power_post.py: CPU time of the power bench
+# ---------------------------------------------------------------------------------------------
+# The deck prints the power itself.
 
 import syspost
 

@@ -1,4 +1,6 @@
-"""ripple post script: the largest move of the mid-scale code under ripple and aggressor."""
+# ---------------------------------------------------------------------------------------------
+# ripple_post.py: largest move of the mid-scale code under ripple
+# ---------------------------------------------------------------------------------------------
 
 import syspost
 

@@ -2,22 +2,17 @@ rsource: largest source resistance that tracks a full-scale step to 0.25 LSB
 * ---------------------------------------------------------------------------------------------
 * rsource.spice: tracking error against the source resistance
 * ---------------------------------------------------------------------------------------------
-* Fourteen copies of the analog top, each with its own source resistance rs in series with both
-* input pins, seven values in two directions. Each copy samples one full-scale input (+1.2 V or
-* -1.2 V differential), converts it as one step to the bottom-plate pattern of code 255 or 0
-* (the top plates then sit at the common mode), sees the opposite full-scale input from 400 ns,
-* and at DONE (600 ns) gets back the SAMPLE pattern, which kicks its top plates out to the old
-* input, while its switches close. The error is the differential top plate less the input at the
-* clock edge that ends SAMPLE (700 ns), before the switches open. benches/rsource_post.py
-* interpolates log(error) between the two copies around 0.25 LSB (2.34 mV): rsource_max_ohm.
+* Each copy samples a full-scale input, steps to code 255 or 0, sees the opposite full scale from
+* 400 ns, and at DONE (600 ns) gets the SAMPLE pattern back, which kicks its plates out to the old
+* input as its switches close. The error is read at the edge that ends SAMPLE (700 ns).
 
-* --- includes ------------------------------------------------------------------------------
+* ---- includes -------------------------------------------------------------------------------
 .include ../spice/sar_core.spice
 
-* --- options -------------------------------------------------------------------------------
+* ---- options --------------------------------------------------------------------------------
 .options method=gear
 
-* --- parameters ----------------------------------------------------------------------------
+* ---- parameters -----------------------------------------------------------------------------
 * logic timing as in benches/track.spice: outputs move 0.576 ns after each clk fall, 0.23 ns ramps
 .param t_logic = 0.576n
 .param t_ramp  = 0.23n
@@ -25,8 +20,8 @@ rsource: largest source resistance that tracks a full-scale step to 0.25 LSB
 .param t_done  = {600n + t_logic}
 .param t_step  = 400n
 
-* --- test equipment ------------------------------------------------------------------------
-* one copy: the source resistance on each pin, then the analog top
+* ---- test equipment -------------------------------------------------------------------------
+* one copy with its source resistance
 .subckt leg ap an clk sample p7 p6 n7 n6 vref vrefn vdda rs=50
 rp ap vinp {rs}
 rn an vinn {rs}
@@ -34,7 +29,7 @@ xcore vinp vinn vref vrefn clk sample p7 p6 p6 p6 p6 p6 p6 n7 n6 n6 n6 n6 n6 n6 
 + sar_core
 .ends leg
 
-* --- sources -------------------------------------------------------------------------------
+* ---- sources --------------------------------------------------------------------------------
 * supplies and reference
 vdda  vdda  0 {vdd}
 vrefp vref  0 {vref}
@@ -44,24 +39,24 @@ vrefm vrefn 0 0
 vclk  clk_b 0 pulse(0 {vddd} 25.0013n 100p 100p 24.9n 50n)
 rclk  clk_b clk 50
 
-* sample: tracking to the edge at 200 ns, and again from DONE to the edge at 700 ns
+* sample, tracking to 200 ns and from DONE
 vsmp  sample 0 pwl(0 {vddd} {200n + t_logic} {vddd} {200n + t_logic + t_ramp} 0
 + {t_done} 0 {t_done + t_ramp} {vddd} {700n + t_logic} {vddd} {700n + t_logic + t_ramp} 0)
 
-* inputs: +1.2 V then -1.2 V (up_*), and the reverse (dn_*)
+* full-scale inputs, up and down
 vupp  up_p 0 pwl(0 1.5 {t_step} 1.5 {t_step + 1n} 0.3)
 vupn  up_n 0 pwl(0 0.3 {t_step} 0.3 {t_step + 1n} 1.5)
 vdnp  dn_p 0 pwl(0 0.3 {t_step} 0.3 {t_step + 1n} 1.5)
 vdnn  dn_n 0 pwl(0 1.5 {t_step} 1.5 {t_step + 1n} 0.3)
 
-* bottom-plate inputs (0 puts a plate at vref): SAMPLE pattern, then code 255 (up) or 0 (dn)
+* bottom plates: SAMPLE, code 255 or 0
 vhi   hi 0 {vddd}
 vlo   lo 0 0
 vstep to_hi 0 pwl(0 0 {t_conv} 0 {t_conv + t_ramp} {vddd} {t_done} {vddd} {t_done + t_ramp} 0)
 vback to_lo 0 pwl(0 {vddd} {t_conv} {vddd} {t_conv + t_ramp} 0 {t_done} 0 {t_done + t_ramp} {vddd})
 
-* --- device under test ---------------------------------------------------------------------
-* bit 7 and bits 6..1 of each side: up ends with P all at vrefn, N all at vref; dn the reverse
+* ---- device under test ----------------------------------------------------------------------
+* seven source resistances each way: up ends with P at vrefn, N at vref; dn the reverse
 xu1 up_p up_n clk sample to_hi hi lo to_lo vref vrefn vdda leg rs=50
 xu2 up_p up_n clk sample to_hi hi lo to_lo vref vrefn vdda leg rs=300
 xu3 up_p up_n clk sample to_hi hi lo to_lo vref vrefn vdda leg rs=600
@@ -77,12 +72,12 @@ xd5 dn_p dn_n clk sample lo to_lo to_hi hi vref vrefn vdda leg rs=1500
 xd6 dn_p dn_n clk sample lo to_lo to_hi hi vref vrefn vdda leg rs=2200
 xd7 dn_p dn_n clk sample lo to_lo to_hi hi vref vrefn vdda leg rs=3300
 
-* --- measurements and control --------------------------------------------------------------
+* ---- measurements and control ---------------------------------------------------------------
 .control
 tran 0.5n 701n
 rusage time
 
-* error of each copy at the clock edge, the worse direction, in mV
+* error at the clock edge, worse direction
 let rs = vector(7)
 let rs[0] = 50
 let rs[1] = 300

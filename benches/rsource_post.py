@@ -1,10 +1,6 @@
-"""Post script of the rsource bench: the largest source resistance that tracks to 0.25 LSB.
-
-Reads the deck's err_rR_mv lines (the worse direction's tracking error at each source resistance R)
-from run.log and interpolates log(error) linearly in R between the two resistances around 0.25 LSB
-(2.34 mV). A sweep that does not bracket the limit (every error below it, or the smallest
-resistance already above it) stops with an error: its figure would be a bound, not a crossing.
-"""
+# ---------------------------------------------------------------------------------------------
+# rsource_post.py: largest source resistance that tracks to 0.25 LSB
+# ---------------------------------------------------------------------------------------------
 
 import math
 import re
@@ -20,11 +16,13 @@ if len(points) != 7:
     raise SystemExit(f"post: {log} holds {len(points)} of the 7 err_rR_mv lines")
 for r, e in points:
     syspost.say(f"err_r{int(r)}_mv", e)
+# log(error) linear in R between the two resistances around the limit
 crossing = None
 for (r0, e0), (r1, e1) in zip(points, points[1:]):
     if e0 <= LIMIT_MV < e1:
         crossing = r0 + (r1 - r0) * math.log(LIMIT_MV / e0) / math.log(e1 / e0)
         break
+# A sweep that does not bracket the limit stops: its figure would be a bound, not a crossing.
 if crossing is None:
     raise SystemExit(f"post: the errors {[e for _, e in points]} mV do not cross {LIMIT_MV:.3f} mV between "
                      f"{points[0][0]:.0f} and {points[-1][0]:.0f} Ohm: widen the sweep")

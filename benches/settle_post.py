@@ -1,4 +1,6 @@
-"""settle post script: the largest top-plate error at a strobe against the held step, in LSB."""
+# ---------------------------------------------------------------------------------------------
+# settle_post.py: largest top-plate error at a strobe, in LSB
+# ---------------------------------------------------------------------------------------------
 
 import syspost
 

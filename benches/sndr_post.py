@@ -1,13 +1,6 @@
-"""sndr post script: SNDR, SFDR, ENOB and HD3 of the 32-point record (scarp).
-
-Serves the sndr benches (codes.txt holds the converter's codes) and the track bench (codes.txt
-holds the held differential top plate, held_v, and array.txt the top plate's C_T in Cu; an ideal
-quantiser with the array's range, +-1.2 V * 256 Cu / C_T, turns the held samples into codes).
-Prints sndr_db, sfdr_db, enob, hd3_dbc, clipped (samples at code 0 or 255: design review R1), each
-code, and the CPU time per simulated microsecond; for the track bench also sndr_held_db and
-hd3_held_dbc (the same figures of the unquantised samples), the held samples' gain (gain_held,
-and gain_net with the array's range) and their lag behind the sampling instant (lag_ns).
-"""
+# ---------------------------------------------------------------------------------------------
+# sndr_post.py: SNDR, SFDR, ENOB and HD3 of the 32-point record
+# ---------------------------------------------------------------------------------------------
 
 import numpy as np
 
@@ -22,7 +15,8 @@ FINE_BITS = 21
 
 columns = syspost.table()
 
-# held samples: an ideal quantiser, and 1/4096 LSB steps over +-256 LSB for the unquantised figures
+# Track bench: the held top plates through an ideal quantiser with the array's range,
+# +-1.2 V * 256 Cu / C_T, and in 1/4096 LSB steps over +-256 LSB for the unquantised figures.
 if "held_v" in columns:
     held = np.array(columns["held_v"])
     scale = syspost.table("array.txt")["ct_cu"][0] / 256

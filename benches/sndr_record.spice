@@ -1,10 +1,7 @@
 * ---------------------------------------------------------------------------------------------
 * sndr_record.spice: the 32-point full-scale sine record
 * ---------------------------------------------------------------------------------------------
-* Shared by benches/sndr.spice (aggressor running) and benches/sndr_quiet.spice (none, same seeds).
-* 1.2 V differential amplitude (full scale, never scaled to the converter's own range), 7/32 of fs
-* = 437.5 kHz, phase pi/32 at the falling edge that ends SAMPLE of the first recorded conversion
-* (200 ns), so -25.875 deg at t = 0. Conversion i samples at 200 ns + i*500 ns, read at 625 ns + i*500 ns.
+* Included by benches/sndr.spice and benches/sndr_quiet.spice.
 
 * ---- parameters -----------------------------------------------------------------------------
 .param vsup     = {vdd}
@@ -18,6 +15,8 @@
 .include logic_cosim.spice
 
 * ---- sources --------------------------------------------------------------------------------
+* Full scale, 1.2 V differential, never scaled to the converter's own range; 7/32 of fs; phase
+* pi/32 at the first sampling edge (200 ns), so -25.875 deg at t = 0.
 vinp ain_p 0 dc 0.9 sin(0.9  0.6 437.5k 0 0 -25.875)
 vinn ain_n 0 dc 0.9 sin(0.9 -0.6 437.5k 0 0 -25.875)
 
@@ -28,7 +27,7 @@ rusage time
 let vdiff = v(ain_p) - v(ain_n)
 let half = v(half)[0]
 
-* sampling instant: en at half rail after the edge that ends SAMPLE
+* sampling delay from the clock
 meas tran t_clk_fall when v(clk) = $&half fall = 4
 meas tran t_en_fall when v(xtop.xcore.en) = $&half fall = 1 td = 190n
 let t_sample_delay_ns = (t_en_fall - t_clk_fall) * 1e9

@@ -1,9 +1,7 @@
-"""What the system benches' post scripts share: reading a run folder. Bench support, not product.
-
-A system deck writes codes.txt (a header line, then one line a conversion) and ngspice's log,
-run.log, holds 'Total analysis time (seconds) = X' from `rusage time`. Anything missing or
-unparsed stops the post script with an error, so a bench that did not run never gives a figure.
-"""
+# ---------------------------------------------------------------------------------------------
+# syspost.py: run-folder reading shared by the post scripts
+# ---------------------------------------------------------------------------------------------
+# Anything missing or unparsed stops the post script, so a bench that did not run gives no figure.
 
 import os
 import re

@@ -2,21 +2,16 @@ track: the sampling network alone on the sndr record's sine, 32 held samples
 * ---------------------------------------------------------------------------------------------
 * track.spice: tracked and held top plates of the sndr record
 * ---------------------------------------------------------------------------------------------
-* The analog top with ideal supplies, reference and an ideal sample waveform; the logic's bottom
-* plate inputs are held at the SAMPLE pattern (bit 7 at vref on both sides), so no conversion
-* moves the top plates and each track starts from the last held sample. codes.txt gets the input
-* at each sampling instant and the held differential top plate; benches/sndr_post.py prints
-* hd3_dbc and the SNDR of the held samples, ideally quantised and unquantised. A last step of
-* bit 1 on both sides gives C_T in Cu (ct_cu), which sets the ideal quantiser's range as the
-* array sets the converter's (+-1.2 V at 256 Cu).
+* The bottom plates stay in the SAMPLE pattern, so no conversion moves the top plates and each
+* track starts from the last held sample.
 
-* --- includes ------------------------------------------------------------------------------
+* ---- includes -------------------------------------------------------------------------------
 .include ../spice/sar_core.spice
 
-* --- options -------------------------------------------------------------------------------
+* ---- options --------------------------------------------------------------------------------
 .options method=gear
 
-* --- parameters ----------------------------------------------------------------------------
+* ---- parameters -----------------------------------------------------------------------------
 * sample follows each clk fall by the logic's delay: 50 ps to the clock's midpoint, 1 ps bridge,
 * 0.525 ns clk to output, 0.23 ns ramp (benches/logic_cosim.spice)
 .param f_in      = 437.5k
@@ -26,7 +21,7 @@ track: the sampling network alone on the sndr record's sine, 32 held samples
 .param t_ramp    = 0.23n
 .param t_first   = 200n
 
-* --- sources -------------------------------------------------------------------------------
+* ---- sources --------------------------------------------------------------------------------
 * supplies and reference
 vdda  vdda  0 {vdd}
 vrefp vref  0 {vref}
@@ -36,10 +31,10 @@ vrefm vrefn 0 0
 vclk  clk_b 0 pulse(0 {vddd} 25.0013n 100p 100p 24.9n 50n)
 rclk  clk_b clk 50
 
-* sample: high through reset, then low from each sampling edge to the edge entering DONE
+* sample, low from SAMPLE to DONE
 vsmp  sample 0 pulse({vddd} 0 {t_first + t_logic} {t_ramp} {t_ramp} {400n - t_ramp} 500n)
 
-* SAMPLE pattern: bit 7 at vref, bits 6..1 at vrefn; bit 1 steps to vref after the last read
+* SAMPLE pattern; bit 1 steps last
 vb7   b7 0 0
 vbx   bx 0 {vddd}
 vb1   b1 0 pwl(0 {vddd} 15.81u {vddd} 15.8102u 0)
@@ -50,12 +45,12 @@ vinn  ain_n 0 dc 0.9 sin(0.9 {-amp_in} {f_in} 0 0 {phase_in})
 rinp  ain_p vinp 50
 rinn  ain_n vinn 50
 
-* --- device under test ---------------------------------------------------------------------
-* the top plates are sar_core's nets top_p and top_n
+* ---- device under test ----------------------------------------------------------------------
+* top plates, sar_core's own nets
 .global top_p top_n
 xcore vinp vinn vref vrefn clk sample b7 bx bx bx bx bx b1 b7 bx bx bx bx bx b1 cmp vdda 0 sar_core
 
-* --- measurements and control --------------------------------------------------------------
+* ---- measurements and control ---------------------------------------------------------------
 .control
 save v(top_p) v(top_n) v(ain_p) v(ain_n) v(clk) v(xcore.en)
 tran 1n 16.16u
@@ -63,13 +58,13 @@ rusage time
 let vdiff = v(ain_p) - v(ain_n)
 let vheld = v(top_p) - v(top_n)
 
-* sampling instant: en crossing vdda/2 after the clock edge that ends SAMPLE
+* sampling delay from the clock
 meas tran t_clk_fall when v(clk) = 0.9 fall = 4
 meas tran t_en_fall when v(xcore.en) = 0.9 fall = 1 td = 190n
 let t_sample_delay_ns = (t_en_fall - t_clk_fall) * 1e9
 echo "t_sample_delay_ns = $&t_sample_delay_ns"
 
-* input at each instant, held top plate 15 ns after the clock edge (before the strobe)
+* input at each instant, held plate 15 ns after the edge, before the strobe
 let k = 0
 echo "conv input_v held_v" > codes.txt
 while k < 32
@@ -81,7 +76,8 @@ while k < 32
   let k = k + 1
 end
 
-* top plate in unit capacitors: bit 1 (2 Cu on each side) moves the held common mode
+* top plate in unit capacitors: bit 1 (2 Cu on each side) moves the held common mode; C_T sets
+* the ideal quantiser's range as the array sets the converter's
 let vcm = (v(top_p) + v(top_n)) / 2
 meas tran cm_before find vcm at=15.795u
 meas tran cm_after find vcm at=15.845u

@@ -25,12 +25,16 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
        units (the array's Cp 0.55 Cu at tt, extracted)
      - row r1_top_plate (bench ctop, every corner, extracted array) and signoff/cdac.toml's row
        on the array alone, CI run; sndr prints ``clipped``
-     - met; the planted 1.5 Cu fault comes with the model's fault set (signoff/pending)
+     - met; the planted fault tests/faults/top_plate_extra_cp.patch (1.5 Cu more on each top
+       plate) is caught by r1_top_plate (fault top_plate_extra_cp) and is a listed miss aimed at
+       sndr, which keeps 46.97 dB (fault top_plate_extra_cp_sndr, signoff/pending)
    * - R2: die-vss bounce is differential for the DAC
      - serious
      - the drivers' low side and the dummies on vrefn; damped decaps on both rails
      - goal r2_sndr_gap_db (sndr against sndr_quiet, same seeds) and row r2_code244, CI run
-     - met; the planted driver-to-vss fault comes with the model's fault set (signoff/pending)
+     - met (0.00 dB with the seeded draws of benches/noise_seq.spice); the planted fault
+       tests/faults/drivers_on_vss.patch aimed at sndr is a listed miss: no code of the record
+       moves (fault drivers_on_vss, signoff/pending)
    * - R3: comparator noise cannot come from ``.noise``
      - serious
      - S-curve bench with seeded channel-noise currents; the system benches inject one declared
@@ -54,9 +58,14 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - met at the sign-off's corners; the leakage at two crossings is open (signoff/pending)
    * - R6: the 32-point SNDR depends on the sampling instant
      - moderate
-     - sndr prints t_sample_delay_ns; the noise draws are seeded
-     - row r6_sample_delay, CI run
-     - the model side comes with the model (signoff/pending)
+     - sndr prints t_sample_delay_ns; the model measures its own instant (model/decks/instant.spice,
+       track.spice) and reads the transistor benches' noise draws (benches/noise_seq.spice, seeded)
+     - row r6_sample_delay and goal sndr_model_gap_db at tt, the project's goals
+       model_gap_ss_cold_db and model_gap_ss_hot_db, CI run; the planted fault
+       tests/faults/model_instant_3ns.patch run by hand with ``signoff sim`` (model at tt, nominal):
+       49.61 dB against the transistors' 47.63 dB, a gap of 1.98 dB over the goal's 1.5
+     - goal met; the fault cannot be a [[fault]] entry, as signoff aims none at a goal (a 'tool:'
+       row in signoff/pending)
    * - Second review, case 1: the rows pass with bits 1 and 0 stuck
      - serious
      - dcl's second record at codes 8k + (k mod 8); the logic's fault aimed at the one-corner

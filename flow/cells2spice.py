@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
+# ---------------------------------------------------------------------------------------------
+# cells2spice.py: Yosys JSON netlist to a SPICE subcircuit of cells
+# ---------------------------------------------------------------------------------------------
 """Write sar_logic as a SPICE subcircuit of sky130_fd_sc_hd cells.
 
     python3 flow/cells2spice.py sar_logic_gl.json KIT_CELLS.spice OUT.spice
     python3 flow/cells2spice.py --source flow routed.json KIT_CELLS.spice OUT.spice
 
-Reads a Yosys JSON netlist: the synthesised one (flow/synth.ys), or the routed one of the
-stock flow (flow/flow.sh has Yosys read 6_final.v against the kit's blackbox cells). Each
-cell's pin order comes from the kit's .subckt line, so the instance lines match the kit's
-transistor netlists. Ports are written bit by bit, most significant first (dacp_b7 .. dacp_b1,
-dout7 .. dout0), then vpwr vgnd; every cell's VPWR and VPB go to vpwr, VGND and VNB to vgnd.
+The routed netlist reaches here as JSON: flow/flow.sh has Yosys read 6_final.v against the kit's
+blackbox cells.
 """
 
 import argparse
@@ -35,6 +35,7 @@ def spice_name(name):
     return re.sub(r"\W", "_", name)
 
 
+# each cell's pin order from the kit's .subckt line, so the instances match its transistor netlists
 def kit_pins(path):
     pins = {}
     for line in open(path):
@@ -55,6 +56,7 @@ def main(jpath, kit, out, source):
         lsb = port.get("offset", 0)
         for i, b in enumerate(bits):
             names[b] = pname if width == 1 else f"{pname}{lsb + i}"
+    # ports bit by bit, most significant first, then vpwr vgnd
     order = []
     for p in PORTS:
         bits = top["ports"][p]["bits"]
@@ -85,6 +87,7 @@ def main(jpath, kit, out, source):
             sys.exit(f"cells2spice: {ctype} is not a kit cell")
         count[ctype] = count.get(ctype, 0) + 1
         conn = cell["connections"]
+        # VPWR and VPB on vpwr, VGND and VNB on vgnd
         args = []
         for p in pins[ctype]:
             if p in ("VPWR", "VPB"):

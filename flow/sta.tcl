@@ -1,13 +1,9 @@
-# sta.tcl: static timing of the synthesised sar_logic (OpenSTA), one Liberty a run.
-#   sta -no_init -exit flow/sta.tcl   with LIB and NETLIST in the environment (flow/synth.sh)
-# Clock 20 MHz (50 ns), 100 ps edges, as the benches. Registers launch on the falling edge.
-#  - cmp: the comparator's decision follows the rising edge; budget 5 ns at ss (the
-#    architecture, Budgets: comparator decision), so its input delay is 5 ns after the rise.
-#  - rst_n: released at a rising edge (the release rule of sar_logic): input delay 0 after the rise.
-#  - outputs: the DAC pattern must reach the drivers within 2 ns of the falling edge
-#    (the architecture's 3 ns for logic clk->Q plus driver, 1 ns left to the driver):
-#    output delay 23 ns before the next rise. Load 10 fF on each DAC output (a driver input
-#    and its wire), 5 fF on dout, valid and sample.
+# ----------------------------------------------------------------------------------------------
+# sta.tcl: static timing of the synthesised sar_logic, one Liberty
+# ----------------------------------------------------------------------------------------------
+# sta -no_init -exit flow/sta.tcl, with LIB, NETLIST and TAG set (flow/synth.sh)
+
+# ---- design and clock ------------------------------------------------------------------------
 read_liberty $env(LIB)
 read_verilog $env(NETLIST)
 link_design sar_logic
@@ -15,12 +11,20 @@ create_clock -name clk -period 50 -waveform {0 25} [get_ports clk]
 set_clock_transition 0.1 [get_clocks clk]
 set_propagated_clock [get_clocks clk]
 set_input_transition 0.1 [get_ports {cmp rst_n}]
+
+# ---- ports -----------------------------------------------------------------------------------
+# cmp settles within the comparator's 5 ns decision budget (ss) after the rising edge
 set_input_delay 5 -clock clk [get_ports cmp]
+# rst_n is released at a rising edge
 set_input_delay 0 -clock clk [get_ports rst_n]
+# a driver input and its wire on each DAC output
 set_load 0.010 [get_ports {dacp_b* dacn_b*}]
 set_load 0.005 [get_ports {dout* valid sample}]
+# The DAC pattern reaches the drivers 2 ns after the falling edge (of the 3 ns for logic and
+# driver, 1 ns is left to the driver): 23 ns before the next rise.
 set_output_delay 23 -clock clk [all_outputs]
 
+# ---- slacks and reports ----------------------------------------------------------------------
 # worst_slack_cmd gives seconds.
 set setup [expr {[sta::worst_slack_cmd max] * 1e9}]
 set hold [expr {[sta::worst_slack_cmd min] * 1e9}]

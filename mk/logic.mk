@@ -1,10 +1,6 @@
-# mk/logic.mk: targets of the SAR logic, included by the project's Makefile.
-#   make cosim     the Verilator library that d_cosim loads: build/cosim/sar_logic_cosim.so
-#   make rtl-test  the RTL bench (Icarus) in build/rtl-test; prints checks and failures
-#   make synth     Yosys + gate-level bench + OpenSTA in build/synth (the netlist before placement);
-#                  prints the cell count, slacks and violations
-#   make flow      the stock OpenROAD flow in build/flow; copies the routed netlist to
-#                  spice/sar_logic_cells.spice; prints route violations, slacks, cells and area
+# ----------------------------------------------------------------------------------------------
+# logic.mk: targets of the SAR logic, included by the Makefile
+# ----------------------------------------------------------------------------------------------
 
 LOGIC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 COSIM_DIR  := $(LOGIC_ROOT)/build/cosim
@@ -13,6 +9,7 @@ LOGIC_RTL  := $(LOGIC_ROOT)/rtl/sar_logic.sv $(LOGIC_ROOT)/rtl/sar_logic_cosim.s
 
 .PHONY: cosim rtl-test synth flow
 
+# d_cosim library (Verilator)
 cosim: $(COSIM_LIB)
 
 # `ngspice vlnggen` runs Verilator and g++ in the current folder. It takes ngspice's own
@@ -28,12 +25,15 @@ $(COSIM_LIB): $(LOGIC_RTL)
 	mv $(COSIM_DIR)/.so $@
 	@echo "cosim: $@"
 
+# RTL bench in Icarus
 rtl-test:
 	bash $(LOGIC_ROOT)/tests/rtl/run.sh $(LOGIC_ROOT)/build/rtl-test
 
+# Yosys, gate-level bench and OpenSTA, before placement
 synth:
 	bash $(LOGIC_ROOT)/flow/synth.sh $(LOGIC_ROOT)/build/synth
 
+# stock OpenROAD flow; its routed netlist becomes the power bench's cells
 flow:
 	bash $(LOGIC_ROOT)/flow/flow.sh $(LOGIC_ROOT)/build/flow
 	cp $(LOGIC_ROOT)/build/flow/sar_logic_cells.spice $(LOGIC_ROOT)/spice/sar_logic_cells.spice

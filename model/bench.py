@@ -138,25 +138,13 @@ def track(run):
 
 def comparator(run):
     simulate(run, "comparator")
-    rows = [line.split() for line in (run["dir"] / "stairs.txt").read_text().splitlines()[1:] if line.strip()]
-    stairs = np.array(rows, dtype=float)
-    # Near its flip the latch can repeat its last decision (its memory), and the first strobe of a
-    # run starts from the latch's power-up state, so it is left out. The flip is the step that
-    # best splits the staircase into 0s below and 1s above; at most three strobes may disagree.
-    flips = []
-    for index in range(4):
-        steps = stairs[stairs[:, 0] == index][1:]
-        high = steps[:, 3] > run["vdd"] / 2
-        wrong = [np.count_nonzero(high[:cut]) + np.count_nonzero(~high[cut:]) for cut in range(1, len(high))]
-        cut = 1 + int(np.argmin(wrong))
-        if len(steps) != 19 or min(wrong) > 3:
-            fail(f"comparator staircase {index}: no flip inside it ({steps[:, 3].round(2).tolist()})")
-        flips.append((steps[cut - 1, 2] + steps[cut, 2]) / 2)
+    flips = pairs(run["dir"] / "flips.txt")
+    if sorted(flips) != ["vhigh", "vlow", "vnom"] or any(abs(value) > 0.0299 for value in flips.values()):
+        fail(f"flips.txt: three flip points inside +-30 mV expected, got {flips}")
     decision = pairs(run["dir"] / "decision.txt")
     if not 0 < decision.get("t_dec", 0) < 25:
         fail(f"decision.txt: decision time {decision.get('t_dec')} ns is not inside the clock's high phase")
-    # runs: 0 coarse, 1 fine at vdd, 2 at vdd + 50 mV, 3 at vdd - 50 mV
-    return {"vos": flips[1], "vos_slope": (flips[2] - flips[3]) / 0.1, "t_dec": decision["t_dec"]}
+    return {"vos": flips["vnom"], "vos_slope": (flips["vhigh"] - flips["vlow"]) / 0.2, "t_dec": decision["t_dec"]}
 
 
 def instant(run):

@@ -1,8 +1,7 @@
 // ---------------------------------------------------------------------------------------------
 // sar_core_model.sv: real-number model of the analog top
 // ---------------------------------------------------------------------------------------------
-// Ports as spice/sar_core.spice, the analog pins as reals. Every parameter is read at time 0 from
-// the file given by +params=FILE (model/bench.py writes it from its block simulations).
+// Every parameter is read at time 0 from +params=FILE, which model/bench.py writes.
 `timescale 1ns / 1ps
 
 module sar_core_model (

@@ -1,22 +1,18 @@
 // ---------------------------------------------------------------------------------------------
 // tb_record.sv: the converter's model on a sine record
 // ---------------------------------------------------------------------------------------------
-// The SAR logic's RTL around the analog model, timed as the system benches: the clock rises at
-// 25 ns + k * 50 ns, rst_n rises at 175 ns, conversion i samples at the falling edge at
-// 200 ns + i * 500 ns. Plusargs: +params= +nz= +kt= (sar_core_model), +out=FILE (one code a
-// line), +n= conversions, +amp= differential amplitude (V), +fin= (Hz), +phase= (deg at t = 0),
-// +dc= differential offset (V), +vcm=, +vdd=, +rip= ripple amplitude (V), +fr= ripple (Hz),
-// +step= the input's step while tracking (ns).
+// Timed as the system benches: conversion i samples at the falling edge at 200 ns + i * 500 ns.
 `timescale 1ns / 1ps
 
 module tb_record;
 
   // ---- record settings ------------------------------------------------------------------------
+  // volts, Hz and degrees at t = 0; each can be set by its plusarg (+amp= and so on)
   real    amp = 1.2, fin = 437.5e3, phase = 0.0, dc = 0.0, vcm = 0.9;
   real    vdd = 1.8, rip = 0.0, fr = 1.0e6;
   real    step = 8.0;                 // input steps while tracking, ns
   integer n = 32;
-  string  out_path = "codes.txt";
+  string  out_path = "codes.txt";  // one code a line
 
   // ---- converter ------------------------------------------------------------------------------
   logic       clk = 1'b0, rst_n = 1'b0, cmp;

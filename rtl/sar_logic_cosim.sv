@@ -1,13 +1,9 @@
-// sar_logic_cosim: sar_logic with one input vector and one output vector, for ngspice's
-// d_cosim through Verilator (`ngspice vlnggen`, make cosim). vlnggen lists the ports of the
-// top module in its own order; with one vector each way the order is only the bit order,
-// and d_cosim takes a vector's bits most significant first: the first pin of the instance's
-// input list is in_vec[2], the first of its output list is out_vec[23].
-//
-//   in_vec   [2] clk   [1] rst_n   [0] cmp
-//   out_vec  [23] sample   [22:16] dacp_b[7:1]   [15:9] dacn_b[7:1]   [8:1] dout[7:0]   [0] valid
-//
-// So a deck writes the pins in the natural order:
+// ---------------------------------------------------------------------------------------------
+// sar_logic_cosim.sv: sar_logic as two vectors for d_cosim
+// ---------------------------------------------------------------------------------------------
+// vlnggen lists the top module's ports in its own order, so one vector each way leaves only the
+// bit order, and d_cosim takes a vector's bits most significant first. A deck then writes the
+// pins in the natural order:
 //   a_logic [clk rst_n cmp] [sample dacp_b7 .. dacp_b1 dacn_b7 .. dacn_b1 dout7 .. dout0 valid] m_sar_logic
 
 module sar_logic_cosim (

@@ -1,7 +1,9 @@
+# ---------------------------------------------------------------------------------------------
+# __init__.py: scarp, the converter's measurement code
+# ---------------------------------------------------------------------------------------------
 """scarp: the converter's measurement code (coherent FFT, code density, best-fit line).
 
-Product code used by the benches and the model: every figure that the specification judges
-from a record of codes is computed here, and nowhere else.
+Every figure judged from a record of codes is computed here and nowhere else.
 """
 
 from .errors import RecordError

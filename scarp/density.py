@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# density.py: code density test: DNL, INL, missing codes
+# ---------------------------------------------------------------------------------------------
 """Code density (histogram) test: DNL, INL and missing codes.
 
 For a ramp that covers the range evenly, each inner code's share of the hits is its width. For a

@@ -1,4 +1,6 @@
-"""The one error that a bad record raises."""
+# ---------------------------------------------------------------------------------------------
+# errors.py: the one error that a bad record raises
+# ---------------------------------------------------------------------------------------------
 
 
 class RecordError(ValueError):

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# fft.py: coherent, unwindowed FFT figures of a sine record
+# ---------------------------------------------------------------------------------------------
 """Coherent, unwindowed FFT figures of a sine record: SNDR, SFDR, ENOB.
 
 A coherent record holds exactly `cycles` periods of the input in `n` samples, with cycles and n

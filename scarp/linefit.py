@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# linefit.py: best-fit line of DC conversions
+# ---------------------------------------------------------------------------------------------
 """Best-fit line of DC conversions: fit error and gain error.
 
 Codes c_i at inputs v_i (differential volts). The least-squares line c = a + b v gives
@@ -5,7 +8,7 @@ Codes c_i at inputs v_i (differential volts). The least-squares line c = a + b v
     fit error  = max_i |c_i - (a + b v_i)|            in LSB (codes)
     gain error = (b / b_ideal - 1) * 100 %,  b_ideal = 2^bits / full_scale   (1 LSB = 9.375 mV)
 
-The end codes and the gain are returned too, for the bench to print (design review R1).
+The end codes and the gain are returned too, for the bench to print.
 """
 
 import numpy as np

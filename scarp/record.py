@@ -1,4 +1,7 @@
-"""Checks shared by every measurement: a record is a 1-D array of integer codes 0..2^bits-1."""
+# ---------------------------------------------------------------------------------------------
+# record.py: record checks shared by every measurement
+# ---------------------------------------------------------------------------------------------
+# A record is a 1-D array of integer codes 0..2^bits-1.
 
 import numpy as np
 

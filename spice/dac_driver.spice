@@ -1,15 +1,15 @@
 * ---------------------------------------------------------------------------------------------
 * dac_driver.spice: seven bottom-plate inverters of one CDAC side
 * ---------------------------------------------------------------------------------------------
-* A plate at "1" sits at vref, at "0" on vrefn, the reference's own return pin, never die vss.
-* Inputs swing at the logic's rail: in high puts the plate on vrefn, and the PMOS (source at
-* 1.2 V) then has its gate 0.42-0.78 V above its source, fully off.
-* The NMOS sit in an isolated p-well on vrefn inside a deep n-well on vref (the kit's dnwell,
-* same nfet_01v8 model), so die-vss bounce never reaches a plate. The p-well/deep-n-well diode
-* (vrefn-vref, reverse biased 1.2 V) and the deep-n-well/substrate diode need the layout's areas
-* and are not in this netlist.
-* Widths come from tools/size.py (spice/sizes.spice): tau <= 2 ns at the slow corners into each
-* plate's extracted load. With nf = 2 the drain (out) is the shared middle diffusion.
+* A "1" plate sits on vref, a "0" on vrefn, the reference's own return pin, never on die vss.
+* Inputs swing at the logic's rail: with in high the PMOS gate is 0.42-0.78 V above its 1.2 V
+* source, fully off.
+* The NMOS sit in an isolated p-well on vrefn inside a deep n-well on vref (the kit's dnwell, same
+* nfet_01v8 model), so die-vss bounce never reaches a plate. The two well diodes need the layout's
+* areas and are not in this netlist.
+* Widths from tools/size.py (spice/sizes.spice): tau <= 2 ns at the slow corners into each plate's
+* extracted load. With nf = 2 the drain (out) is the shared middle diffusion.
+
 .subckt dac_driver in7 in6 in5 in4 in3 in2 in1 out7 out6 out5 out4 out3 out2 out1 vref vrefn
 
 * ---- bit 7: 128 units against 126, 2.2 pF with wiring ---------------------------------------

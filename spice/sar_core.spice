@@ -2,9 +2,9 @@
 * sar_core.spice: analog top of scarp-telem
 * ---------------------------------------------------------------------------------------------
 * Not a leaf cell: signoff supplies the leaves, and spice/scarp_telem.spice includes this level.
-* Polarity: strongarm outp falls when v(top_p) > v(top_n); outp sets the latch, so cmp = 1 then.
-* The top plates are the nets top_p and top_n; a testbench reaches them with `.global top_p top_n`
-* (the names are unique to this cell, so no subcircuit port takes them).
+* strongarm outp falls when v(top_p) > v(top_n) and sets the latch, so cmp = 1 then.
+* Benches reach the top plates, nets top_p and top_n, with `.global top_p top_n`; the names are
+* unique to this cell, so no subcircuit port takes them.
 .subckt sar_core vinp vinn vref vrefn clk sample
 + dacp_b7 dacp_b6 dacp_b5 dacp_b4 dacp_b3 dacp_b2 dacp_b1
 + dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1
@@ -21,21 +21,21 @@ xcmp  top_p top_n strobe outp outn vdda vss strongarm
 xsr   outp outn cmp cmp_b vdda vss sr_latch
 
 * ---- input capacitor -------------------------------------------------------------------------
-* 1.05 pF across the input pins (two 16 x 16 um units of cap_mim_m3_1, one each way round so that
-* both pins carry the same bottom-plate parasitic). At the sampling edge the switches' channel
-* charge splits between their two sides; a stiff input side takes more of it, so less lands on the
-* held top plates with the input's slope, which keeps the end codes of dc_fit_err inside the
-* array's range at ff. For the differential input this is 2.1 pF on each pin. Across the pins, not
-* to vss: vss bounce from the aggressor through caps to vss reached the top plates unequally
-* through the two switches' different on-resistances (SNDR 0.85 dB off the quiet record at tt);
-* twice this value moved the ss_cold record off its codes (45.9 dB).
-xcd0 vinp vinn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcd1 vinn vinp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 1.05 pF across the input pins, 2.1 pF on each pin for the differential input. A stiff input side
+* takes more of the switches' channel charge at the sampling edge, so less lands on the held plates
+* with the input's slope: the end codes of dc_fit_err stay inside the array's range at ff. Across
+* the pins, not to vss: caps to vss passed the aggressor's vss bounce to the top plates unequally
+* through the two switches (SNDR 0.85 dB off the quiet record at tt). Twice the value moved the
+* ss_cold record off its codes (45.9 dB).
+xcd0 vinp vinn sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 16 x 16 um MIM, one each way round, so both pins carry the same bottom-plate parasitic
+xcd1 vinn vinp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xcd0, reversed
 
 * ---- estimated wire loads -------------------------------------------------------------------
-* Routes between the blocks, length x capacitance per um to substrate from the kit's Magic tech
-* file (area + two fringes): met1 0.14 um wide 0.085 fF/um, met2 0.14 um wide 0.078 fF/um,
-* met4 0.3 um wide 0.076 fF/um. Routes inside the array are the array's own (its extraction).
+* Length x capacitance per um to substrate (the kit's Magic tech file, area and two fringes);
+* routes inside the array are in its extraction.
+*   met1   0.14 um wide   0.085 fF/um
+*   met2   0.14 um wide   0.078 fF/um
+*   met4   0.30 um wide   0.076 fF/um
 * top plates: array edge to switch and comparator, 30 um of met4
 cwtp top_p vss 2.3f
 cwtn top_n vss 2.3f
@@ -54,12 +54,12 @@ cwn4 bn4 vss 3.1f
 cwn3 bn3 vss 3.1f
 cwn2 bn2 vss 3.1f
 cwn1 bn1 vss 3.1f
-* comparator outputs: strongarm to latch, 10 um of met1
-cwop outp vss 0.85f
-cwon outn vss 0.85f
-* strobe: clock buffer to the strongarm, 20 um of met1
-cwst strobe vss 1.7f
-* switch gates: clock buffer to both switches, one each side of the array, 60 um of met2
-cwen en   vss 4.7f
-cweb en_b vss 4.7f
+* comparator outputs
+cwop outp vss 0.85f $ strongarm to latch, 10 um of met1
+cwon outn vss 0.85f $ as cwop
+* strobe
+cwst strobe vss 1.7f $ clock buffer to the strongarm, 20 um of met1
+* switch gates
+cwen en   vss 4.7f $ clock buffer to both switches, one each side of the array, 60 um of met2
+cweb en_b vss 4.7f $ as cwen
 .ends sar_core

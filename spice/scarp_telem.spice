@@ -1,10 +1,8 @@
 * ---------------------------------------------------------------------------------------------
 * scarp_telem.spice: product top, analog core with decoupling and logic
 * ---------------------------------------------------------------------------------------------
-* Every product part: sar_core, the damped decaps of both rails and the routed SAR logic,
-* subcircuit sar_logic. The logic's definition is not included here: the power testbench includes
-* the routed cells (spice/sar_logic_cells.spice, make flow), the other testbenches a d_cosim
-* stand-in with the same ports and timing (benches/logic_cosim.spice).
+* sar_logic is not defined here: the power bench includes the routed cells
+* (spice/sar_logic_cells.spice), the other benches the d_cosim stand-in benches/logic_cosim.spice.
 .include sar_core.spice
 
 .subckt scarp_telem vinp vinn vref vrefn clk rst_n
@@ -21,9 +19,8 @@ xlogic clk rst_n cmp sample dacp_b7 dacp_b6 dacp_b5 dacp_b4 dacp_b3 dacp_b2 dacp
 + dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vddd vss sar_logic
 
-* ---- estimated wire loads -------------------------------------------------------------------
-* Logic block to the analog core: 100 um of met2 (0.078 fF/um, as sar_core states) on every net
-* between them. dout and valid leave through the same length to the block's edge.
+* ---- estimated wire loads: 100 um of met2 a net, 0.078 fF/um --------------------------------
+* logic to analog core
 cwcmp cmp     vss 7.8f
 cwsmp sample  vss 7.8f
 cwp7  dacp_b7 vss 7.8f
@@ -40,6 +37,7 @@ cwn4  dacn_b4 vss 7.8f
 cwn3  dacn_b3 vss 7.8f
 cwn2  dacn_b2 vss 7.8f
 cwn1  dacn_b1 vss 7.8f
+* outputs to the block's edge
 cwd7  dout7   vss 7.8f
 cwd6  dout6   vss 7.8f
 cwd5  dout5   vss 7.8f

@@ -1,14 +1,13 @@
-* SR latch holding the comparator's decision through the comparator's reset: a NAND latch behind
-* two-inverter input buffers.
-* Inputs are active low: s_b low sets q = 1, r_b low resets q = 0; both high (the strongarm's reset
-* state) holds. Wire-up (project convention): strongarm outp -> s_b, strongarm outn -> r_b. The
-* strongarm's outp falls when v(inp) > v(inn), so q (cmp at the top) = 1 exactly when v(inp) > v(inn).
-* Why the buffers: a NAND input loads its driver with a capacitance that depends on the latch's
-* state (q high or low), so outp and outn saw different loads before each decision, and the
-* comparator flipped about 0.8 mV off zero after a 1 (first cut, tt). Each input now drives one
-* inverter whose output is low on both sides until the decision, so the two loads are equal.
+* ---------------------------------------------------------------------------------------------
+* sr_latch.spice: NAND latch holding the comparator's decision
+* ---------------------------------------------------------------------------------------------
+* Inputs active low, both high (the strongarm's reset) holds. With strongarm outp on s_b and outn
+* on r_b, q (cmp) = 1 exactly when v(inp) > v(inn).
 .subckt sr_latch s_b r_b q qb vdd vss
-* input buffers (s_b side and r_b side identical)
+
+* ---- input buffers --------------------------------------------------------------------------
+* A NAND input's load depends on the latch state: unbuffered, the comparator flipped 0.8 mV off
+* zero after a 1 (first cut, tt). Each input drives one inverter, low on both sides until decided.
 xbs1p sl_s1 s_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter (p/n = 2): ~1.5 fF on the strongarm output
 xbs1n sl_s1 s_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xbs1p
 xbs2p sl_s2 sl_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the active-low sense for the NAND latch; drives ~2 fF
@@ -17,6 +16,8 @@ xbr1p sl_r1 r_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=
 xbr1n sl_r1 r_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of xbs1n
 xbr2p sl_r2 sl_r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of xbs2p
 xbr2n sl_r2 sl_r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of xbs2n
+
+* ---- NAND latch -----------------------------------------------------------------------------
 * gate 1: q = NAND(sl_s2, qb)
 xp1a q sl_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet minimum for the hole mobility; q needs no speed beyond 100s of ps
 xp1b q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xp1a

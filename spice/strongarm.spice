@@ -1,14 +1,14 @@
-* StrongARM latch comparator (first cut, sky130A 1.8 V devices), NMOS input pair at 0.9 V common mode.
-* Reset (clk low): four pfet switches pull outp, outn, xp and xn to vdd; the tail is off.
-* Evaluate (clk high): the tail pulls the pair's sources down; xp and xn discharge at rates set by
-* v(inp) and v(inn) (integration), the latch nfets then pull both outputs down, and the cross-coupled
-* pairs regenerate.
-* Polarity: outp is the output above the inp device. When v(inp) > v(inn), xp and then outp fall
-* first: outp goes low and outn returns high. The outputs are active low; both are high in reset.
-* Wire-up (project convention): outp -> sr_latch s_b, outn -> sr_latch r_b, so q (cmp) = 1 exactly
-* when v(inp) > v(inn).
-* Figures in the comments are from the project's benches (comparator: S-curve noise, delay, input
-* capacitance; cmp_offset: the chain with sr_latch and clock_buffer) and from 60 mismatch samples of
+* ---------------------------------------------------------------------------------------------
+* strongarm.spice: StrongARM latch comparator, NMOS pair at 0.9 V
+* ---------------------------------------------------------------------------------------------
+* Outputs active low, both high in reset (clk low).
+* outp, above the inp device, falls first when v(inp) > v(inn). With outp on sr_latch s_b and outn
+* on r_b, cmp = 1 exactly when v(inp) > v(inn).
+
+* ---- devices --------------------------------------------------------------------------------
+* The figures beside the devices come from the comparator bench (S-curve noise, delay, input
+* capacitance), from the cmp_offset bench (with sr_latch and clock_buffer) and from 60 mismatch
+* samples of
 * this cell's offset at tt (scratch bisection), as noted.
 .subckt strongarm inp inn clk outp outn vdd vss
 xmt  tail clk vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, weak on purpose: ~40 uA during integration at tt (triode, tail node ~0.09 V), which sets the pair at gm/ID 10 and a ~0.5 ns integration: noise 0.52 mV (tt), 0.70 mV (ss_hot) against 0.94 mV

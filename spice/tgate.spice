@@ -1,13 +1,11 @@
 * ---------------------------------------------------------------------------------------------
-* tgate.spice: top-plate sampling switch, one per side
+* tgate.spice: lvt transmission gate, the sampling switch
 * ---------------------------------------------------------------------------------------------
-* a is the input pin, b the top plate; closed with en at vdd and en_b at vss. Both devices have two
-* fingers with b on the shared middle diffusion (0.29 um long, W/2 wide), so the b-side junction,
-* which counts in the top plate's Cp, is half the a side's (two ends, 0.29 um long).
-* The widths come from tools/size.py (spice/sizes.spice), which gives the rule for each.
+* Widths from tools/size.py (spice/sizes.spice). b, the top plate, is the shared middle diffusion
+* of two fingers, so its junction, part of the top plate's Cp, is half the a side's.
 .subckt tgate a b en en_b vdd vss
 
-* NMOS: carries inputs up to about 0.9 V at ss; W tg_wn sets the slow corners' HD3 (the PMOS alone
+* NMOS: carries inputs up to about 0.9 V at ss; tg_wn sets the slow corners' HD3 (the PMOS alone
 * is weak there), at L 0.15 because its channel charge adds to the held gain at ff
 xmn b en a vss sky130_fd_pr__nfet_01v8_lvt w={tg_wn} l=0.15 nf=2
 + ad={tg_wn/2*0.29} as={tg_wn*0.29} pd={tg_wn+0.58} ps={2*tg_wn+1.16}

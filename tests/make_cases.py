@@ -1,24 +1,12 @@
 #!/usr/bin/env python3
-"""Writes the synthetic records in tests/cases/ that test the measurement code (scarp).
+# ---------------------------------------------------------------------------------------------
+# make_cases.py: synthetic records that test the measurement code
+# ---------------------------------------------------------------------------------------------
+"""Writes tests/cases/: records of an ideal quantiser with a known fault, and their figures.
 
-Each case is a record of 8-bit codes made from an ideal quantiser with a known fault, and its
-expected figures, computed here from the construction, not from scarp:
+    python3 tests/make_cases.py      (rewrites the files; fixed seed 20261224)
 
-- sine_ideal_4096: full-scale coherent sine, 127 cycles in 4096, plain quantiser. Expected SNDR is
-  the quantisation limit 6.02*8 + 1.76 = 49.92 dB (within 0.3 dB on a record this long).
-- sine_noise_4096: the same sine with Gaussian input noise of sigma 0.5 LSB. Expected SNDR from the
-  powers: signal A^2/2 over (1/12 + 0.25) LSB^2.
-- sine_hd3_4096: the same sine with a third harmonic at -45 dBc. Expected SNDR combines the
-  quantisation noise and the harmonic: 10 log10(1 / (10^-4.5 + (1/12)/(A^2/2))).
-- sine_32_edge: the sndr bench's own record, 7/32 of fs at 1.2 V (128 LSB) amplitude and phase pi/32,
-  plain quantiser; expected 50.48 dB (design review R6 quotes 50.5 dB for this record).
-- dnl_wide_code: a slow sine, 2^17 samples, through a quantiser whose code 100 is 1.5 LSB wide and code
-  101 0.5 LSB wide; expected DNL +0.5 and -0.5 there, no missing code.
-- dnl_missing_code: code 77 has width 0 (its neighbour 78 is 2 LSB); expected: 77 missing, DNL -1 and +1.
-- dc_gain_2pct: 32 DC conversions at the centres of codes 8k+4 through a converter 2 % too steep;
-  expected gain error +2 % (within 0.3 %).
-
-Run: python3 tests/make_cases.py (it rewrites the files; fixed seed 20261224).
+The expected figures come from the construction, not from scarp.
 """
 
 import json
@@ -55,19 +43,28 @@ def main():
     t = np.arange(n)
     phase = 0.3
     sine = 128 + a * np.sin(2 * np.pi * k * t / n + phase)
+
+    # full-scale sine: the quantisation limit, within 0.3 dB on a record this long
     write("sine_ideal_4096", quantise(sine), {"cycles": k, "sndr_db": 6.02 * 8 + 1.76, "tol_db": 0.3})
+
+    # Gaussian input noise of 0.5 LSB: signal A^2/2 over (1/12 + 0.25) LSB^2
     sigma = 0.5
     noisy = sine + RNG.normal(0, sigma, n)
     expected = 10 * math.log10((a**2 / 2) / (1 / 12 + sigma**2))
     write("sine_noise_4096", quantise(noisy), {"cycles": k, "sndr_db": expected, "tol_db": 0.4})
+
+    # third harmonic at -45 dBc, added to the quantisation noise
     a1 = 120.0
     hd3 = 10 ** (-45 / 20) * a1
     distorted = 128 + a1 * np.sin(2 * np.pi * k * t / n + phase) + hd3 * np.sin(3 * (2 * np.pi * k * t / n + phase))
     expected = 10 * math.log10(1 / (10**-4.5 + (1 / 12) / (a1**2 / 2)))
     write("sine_hd3_4096", quantise(distorted), {"cycles": k, "sndr_db": expected, "tol_db": 0.4, "sfdr_db": 45.0})
+
+    # the sndr bench's record: 7/32 of fs, 128 LSB amplitude, phase pi/32
     t32 = np.arange(32)
     edge = 128 + 128 * np.sin(2 * np.pi * 7 * t32 / 32 + np.pi / 32)
     write("sine_32_edge", quantise(edge), {"cycles": 7, "sndr_db": 50.48, "tol_db": 0.05})
+
     # Code density: a slow, slightly overdriven sine (not coherent on purpose: density needs none).
     m = 2**17
     slow = 128 + 129.5 * np.sin(2 * np.pi * 1031 * np.arange(m) / m + 0.1)
@@ -78,6 +75,8 @@ def main():
     gone = edges.copy()
     gone[77] = 77.0  # the lower edge of code 78 moves down onto that of 77: code 77 is empty, 78 spans 77 .. 79
     write("dnl_missing_code", quantise(slow, gone), {"stimulus": "sine", "dnl": {"77": -1.0, "78": 1.0}, "tol": 0.08, "missing": [77]})
+
+    # 32 DC conversions through a converter 2 % too steep
     centres = np.array([8 * j + 4.5 for j in range(32)])  # centre of code 8k+4 in LSB from the bottom
     volts = (centres - 128) * LSB
     steep = quantise(128 + volts / LSB * 1.02)

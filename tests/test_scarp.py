@@ -1,7 +1,7 @@
-"""The measurement code (scarp) on synthetic records of known figures, and on bad records.
-
-The records and their expected figures are written by tests/make_cases.py into tests/cases/.
-"""
+# ---------------------------------------------------------------------------------------------
+# test_scarp.py: the measurement code on records of known figures
+# ---------------------------------------------------------------------------------------------
+"""The measurement code (scarp) on tests/make_cases.py's records, and on bad records."""
 
 import json
 from pathlib import Path

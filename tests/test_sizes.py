@@ -1,4 +1,7 @@
-"""The committed size include is what the sizing flow writes from fresh tables (make tables; make size)."""
+# ---------------------------------------------------------------------------------------------
+# test_sizes.py: the committed size include against a fresh one
+# ---------------------------------------------------------------------------------------------
+# The committed include must be what `make tables; make size` writes.
 
 import subprocess
 import sys

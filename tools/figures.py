@@ -2,13 +2,13 @@
 # ---------------------------------------------------------------------------------------------
 # figures.py: the datasheet's plots from a sign-off run
 # ---------------------------------------------------------------------------------------------
-"""Writes doc/fig_*.png from a finished `signoff run` and the drawn array.
+"""Writes doc/fig_*.png from a finished `signoff run`.
 
-    python3 tools/figures.py [--run build/signoff/scarp_telem] [--gds build/layout/cdac.gds]
+    python3 tools/figures.py [--run build/signoff/scarp_telem]
 
-Reads the run's spec/values.csv (SNDR at every corner), its model runs (the tt spectrum and code
-density), its settle run at ss_cold (strobes.txt) and the array's GDS. Each plot's title names
-what it shows; the datasheet names the run.
+Reads the run's spec/values.csv (SNDR at every corner), its nominal model run at tt (spectrum and
+code density) and its settle run at ss_cold (strobes.txt). Each plot's title names what it shows;
+the datasheet names the run. The layout's plot is layout/plot.py's doc/cdac_layout.png.
 """
 
 import argparse
@@ -133,36 +133,14 @@ def sndr_corners(run):
     save(figure, "fig_sndr_corners.png")
 
 
-# ---- layout ----------------------------------------------------------------------------------
-def layout(gds):
-    import gdstk
-    from matplotlib.collections import PolyCollection
-
-    library = gdstk.read_gds(str(need(gds)))
-    top = library.top_level()[0]
-    colours = {(68, 20): "#9467bd", (69, 20): "#2ca02c", (70, 20): "#ff7f0e", (71, 20): "#1f77b4",
-               (89, 44): "#d62728"}
-    figure, axes = plt.subplots(figsize=(6.4, 5.4))
-    for (layer, datatype), colour in colours.items():
-        shapes = [polygon.points for polygon in top.get_polygons(layer=layer, datatype=datatype)]
-        if shapes:
-            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    axes.set(xlim=(x0, x1), ylim=(y0, y1), aspect="equal", xlabel="um", ylabel="um")
-    axes.set_title(f"CDAC as drawn ({top.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um): MIM, met1 to met4", fontsize=9)
-    save(figure, "fig_layout.png")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "scarp_telem")
-    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "cdac.gds")
     args = parser.parse_args()
     spectrum(args.run)
     density(args.run)
     settling(args.run)
     sndr_corners(args.run)
-    layout(args.gds)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
+# ---------------------------------------------------------------------------------------------
+# gen_cdac.py: generator of spice/cdac.spice, the CDAC schematic
+# ---------------------------------------------------------------------------------------------
 """Write spice/cdac.spice: the two binary-weighted cap_mim_m3_1 arrays of the converter.
 
     python3 tools/gen_cdac.py [--unit 3] [--out spice/cdac.spice]
-
-Each side has 254 units: bit k (k = 7..1) has 2^k units, no bit-0 unit and no in-array dummy
-(the design review, R1). Every unit is its own instance, as the layout has it: the kit's
-cap_mim_m3_1 ignores `mult` for its capacitance and uses it only in the mismatch term (R4), and
-separate instances draw separate mismatch. c0 (the MIM top plate) goes on topp/topn, c1 on the
-bottom-plate net of its bit.
 """
 
 import argparse
@@ -38,6 +35,8 @@ def deck(unit):
         "* connects nothing here; the extraction keeps them and their coupling to the other nets.",
         ".subckt cdac " + " ".join(ports),
     ]
+    # One instance a unit, as the layout has it: the kit's cap_mim_m3_1 ignores `mult` for its
+    # capacitance, and separate instances draw separate mismatch.
     for side, top in (("p", "topp"), ("n", "topn")):
         for k in BITS:
             lines.append(f"* side {side.upper()}, bit {k}: {2**k} units")

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------------------------
-# noise_seq.py: seeded noise sequences shared by the system benches and the model
+# noise_seq.py: seeded noise draws shared by benches and model
 # ---------------------------------------------------------------------------------------------
 """Writes benches/noise_seq.spice (python3 tools/noise_seq.py) and reads it back for the model.
 
-The transistor benches and the real-number model must see the same comparator noise and kT/C
-draws, so that the 32-point records compare without a chance difference of draws. ngspice's
-trrandom draws from the generator that the mismatch parameters also use, so its sequence depends
-on the whole netlist; here the draws come from numpy with a fixed seed and reach the benches as
-piecewise-linear sources.
+The benches and the model must see the same draws. ngspice's trrandom shares its generator with
+the mismatch parameters, so its sequence depends on the whole netlist: these come from numpy.
 """
 
 import re

@@ -1,38 +1,10 @@
 #!/usr/bin/env python3
-"""`make size`: reads the sizing tables (`make tables`) and writes spice/sizes.spice.
+# ---------------------------------------------------------------------------------------------
+# size.py: the sizes that follow from the sizing tables
+# ---------------------------------------------------------------------------------------------
+"""`make size`: writes spice/sizes.spice from the sizing tables of `make tables`.
 
-The sizes that follow from a table are computed here, each from a target of the architecture's
-budgets; every other size in a block carries its own reason beside its device.
-
-- Sampling switch (tgate): a track lags its input by Ron * C_T, and the part of Ron that is even
-  about the 0.9 V common mode is not cancelled by the differential pair, so it gives HD3. The lag
-  model here takes Ron(v) from the switch tables (8 um fingers), adds the bench's 50 Ohm, puts
-  the differential record's sine through C_T = 256 Cu at ss and reads the third harmonic of the
-  lag (it agrees with the track bench within 0.5 dB at ss_cold). The switch's channel charge and
-  its b-side junction raise the held gain (gain_net, with the array's range) at ff, and above
-  about 1.0085 the record's peak samples clip: the track bench at ff_hot gives 1.0081 at
-  18/16.8 um, 1.0085 at 20/16.8 (clipping), 1.0089 at 22/16.8 (clipping). The PMOS
-  (pfet_01v8_lvt, L 0.4) is fixed at 16.8 um: at ss_hot it leaks 1.24 nA of the 2 nA allowed,
-  it sets most of the held gain at ff, and narrower it costs more HD3 at ss_cold than the NMOS
-  (track bench, ss_cold: 22/12 um gives 43.6 dB against 48.9 at 22/16.8). The NMOS
-  (nfet_01v8_lvt, L 0.15) is the narrowest, in 2 um steps, whose lag model reaches -50 dBc of HD3
-  at ss_cold and ss_hot with Ron at most 2.0 kOhm over 0.3..1.5 V (7 tau of the ~6 pF top plate
-  in the ~95 ns of tracking), but at most 18 um, the widest that the ff_hot record allows; where
-  the cap binds, the lag model's figure is printed as it is. -50 dBc and not the architecture's
-  -52: the model needs about 40 um of NMOS for -52.
-- DAC drivers (dac_driver): each bit's inverter drives its plate's load, the bit's units in series
-  with the rest of the array plus the plate's own wiring, which the drawn array's extraction gives
-  (build/extracted/cdac.spice, `make pex`: a plate's coupling to every net but the top plates).
-  At the slow corners (MIM high) that is 2.0 pF for bit 7 and, because every plate's met1 track
-  crosses the whole array, still 0.4 pF for bit 1. Each PMOS (pfet_01v8, L 0.15, source and
-  n-well on vref) and NMOS (nfet_01v8, L 0.15, gate at the logic's rail) is as wide as
-  tau = k * C / (g * W) <= 2.0 ns needs with the smaller of ss_cold's and ss_hot's conductance g,
-  at least the kit's minimum 0.42 um; k = 1.4 is the large-signal factor between that small-signal
-  tau and the one the dac_settle bench measured for the rising plate at ss_cold (2.01 ns against
-  1.42 ns), used for both devices. Widths are rounded up to 0.05 um; from 4 um on a device has two
-  fingers.
-
-Writes spice/sizes.spice (or the path given), which says it is generated. Run: python3 tools/size.py
+    python3 tools/size.py [OUT]
 """
 
 import csv
@@ -47,15 +19,32 @@ TABLES = ROOT / "build/tables"
 SLOW = ["ss_cold", "ss_hot"]
 BITS = range(7, 0, -1)
 
-RON_TARGET = 2.0e3        # Ohm, the sampling switch at the slow corners
-HD3_TARGET = -50.0        # dBc, the lag model at the slow corners
-TG_WP = 16.8              # um, the switch's PMOS (fixed: see above)
+# ---- sampling switch ------------------------------------------------------------------------
+# The part of Ron that is even about 0.9 V is not cancelled differentially, so the track's lag,
+# Ron * C_T, gives HD3. The lag model (hd3_lag) agrees with the track bench within 0.5 dB at
+# ss_cold. The NMOS is the narrowest, in 2 um steps, that meets both targets, but at most
+# TG_WN_MAX; where that binds, the model's HD3 is printed as it is.
+RON_TARGET = 2.0e3        # Ohm over 0.3..1.5 V: 7 tau of the ~6 pF top plate in ~95 ns of tracking
+HD3_TARGET = -50.0        # dBc, not -52: the lag model needs about 40 um of NMOS for -52
+# The PMOS leaks 1.24 nA of the 2 nA allowed at ss_hot and sets most of the held gain at ff;
+# narrower, it costs more HD3 at ss_cold than the NMOS (track bench: 43.6 dB at 22/12 um against
+# 48.9 at 22/16.8).
+TG_WP = 16.8              # um, the switch's PMOS, pfet_01v8_lvt at L 0.4
+# The switch's charge and b-side junction raise the held gain at ff, and the record's peak
+# samples clip above about 1.0085 (track bench, ff_hot: 1.0081 at 18/16.8 um, 1.0085 at 20/16.8,
+# 1.0089 at 22/16.8).
 TG_WN_MAX = 18.0          # um, the widest NMOS that keeps the ff_hot record out of clipping
 R_SOURCE = 50.0           # Ohm, the bench generator's
 F_IN = 437.5e3            # Hz, the sndr record's sine
 AMPLITUDE = 0.6           # V, each side
+
+# ---- DAC drivers ----------------------------------------------------------------------------
+# A plate's load is its bit's units in series with the rest of the array, plus its wiring from
+# the extraction: 2.0 pF for bit 7 at the slow corners, still 0.4 pF for bit 1, as every met1
+# track crosses the whole array. Each device is as wide as tau = k * C / (g * W) needs with the
+# smaller of the slow corners' conductances.
 TAU_TARGET = 2.0e-9       # s, every bottom plate at the slow corners
-LARGE_SIGNAL = 1.4        # measured tau over R*C (dac_settle, ss_cold, rising plate)
+LARGE_SIGNAL = 1.4        # k: dac_settle's rising plate at ss_cold, 2.01 ns against R*C's 1.42 ns
 CU_SLOW = 23.48e-15       # F, a 3 x 3 um cap_mim_m3_1 with the kit's high MIM (cdac bench, ss)
 W_MIN = 0.42              # um, the kit's least width
 EXTRACTED = ROOT / "build/extracted/cdac.spice"

@@ -1,25 +1,10 @@
 #!/usr/bin/env python3
-"""`make tables`: ngspice writes the sizing tables for the kit's devices at tt, ss and ff.
+# ---------------------------------------------------------------------------------------------
+# tables.py: sizing tables of the kit's devices
+# ---------------------------------------------------------------------------------------------
+"""`make tables`: ngspice writes the sizing tables of the kit's devices at tt, ss and ff.
 
-Tables (CSV in build/tables/, one per device, corner and kind):
-
-- gmid_DEVICE_CORNER_L.csv: a gm/ID table. Vgs swept 0..vdd at |Vds| = vdd/2, source and body at the
-  rail, W = 1 um at the listed L: columns vgs, id_per_um (A/um), gm_id (1/V), gm_gds, cgg_per_um (F/um).
-- switch_DEVICE_CORNER.csv: conductance per um of one 8 um finger at the sampling switch's length used
-  as a switch, gate at the rail, Vds ~ 0, source swept 0.3..1.5 V with the body on its rail:
-  columns vs, g_per_um (S/um). The sampling switch is sized from these. Narrow lvt fingers have a
-  higher threshold (at 1 um the nfet_01v8_lvt conducts a third as much at 0.9 V, ss), and from
-  about 6 um on the conductance per um no longer depends on the finger's width.
-- driver_CORNER.csv: on-conductance per um of the DAC drivers' devices at L = 0.15, Vds ~ 0: the
-  pfet_01v8 with source and n-well on vref (1.2 V) and gate at 0, the nfet_01v8 with source and body
-  at 0 and gate at the logic's rail: columns g_p_per_um, g_n_per_um (S/um).
-- inv_CORNER.csv: inverter delay table. The unit inverter (nfet 1/0.15, pfet 2/0.15) driving C
-  fF, 100 ps input edge: columns c_ff, tphl_ps, tplh_ps. The clock buffer's chains are sized from it.
-
-Corners are the specification's, read from the locked limits file (tt 1.8 V 27 C, ss 1.62 V at 0 and
-105 C, ff 1.98 V at 0 and 105 C, each with its passive corner). Each deck runs through `signoff sim` on a
-configuration written here (build/tables/tables.toml, generated), one ngspice thread and one run folder
-a deck; two run at once.
+    python3 tools/tables.py      (CSV in build/tables/, one a device, corner and kind)
 """
 
 import concurrent.futures
@@ -36,6 +21,7 @@ DEVICES = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"]
 LENGTHS = {"nfet_01v8": [0.15, 0.5, 1.0], "pfet_01v8": [0.15, 0.5, 1.0], "nfet_01v8_lvt": [0.15, 0.5], "pfet_01v8_lvt": [0.35, 0.5]}
 
 
+# gm/ID: Vgs swept 0..vdd at |Vds| = vdd/2, W = 1 um, source and body at the rail
 def gmid_deck(device, length, vdd):
     p = device.startswith("p")
     sign = "-" if p else ""
@@ -60,6 +46,9 @@ wrdata table.dat vgs id gmid gmgds cgg
 """
 
 
+# Switch conductance per um, Vds ~ 0, source swept 0.3..1.5 V, body on its rail. Narrow lvt
+# fingers have a higher threshold (at 1 um the nfet_01v8_lvt conducts a third as much at 0.9 V,
+# ss); from about 6 um on the conductance per um no longer depends on the finger's width.
 SWITCH_L = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.4}
 SWITCH_FINGER = 8
 
@@ -82,6 +71,7 @@ wrdata table.dat v(s) g
 """
 
 
+# DAC drivers' on-conductance per um: PMOS source and n-well on vref, NMOS gate at the logic's rail
 def driver_deck(vdd):
     return f"""* DAC driver devices' on-conductance
 .param vrefp = 1.2
@@ -101,6 +91,7 @@ echo $&gp $&gn >> table.dat
 """
 
 
+# unit inverter (nfet 1/0.15, pfet 2/0.15) delay into C, 100 ps input edge
 def inverter_deck(vdd):
     loads = [2, 5, 10, 20, 50, 100, 200]
     lines = ["* unit inverter delay", "vdd vd 0 {vdd}", "vin in 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)"]
@@ -118,6 +109,7 @@ def inverter_deck(vdd):
     return "\n".join(lines) + "\n"
 
 
+# the corners of the locked limits file, each with its passive corner
 def corners():
     limits = tomllib.loads((ROOT / "signoff/scarp_telem.limits.toml").read_text())
     return {c["name"]: c for c in limits["corner"]}
@@ -185,6 +177,7 @@ def main():
             body = text.replace(".endc", f'echo "deck_vdd = {vdd}"\n.endc')
             (OUT / "decks" / f"{bench_name(name, corner)}.spice").write_text(body + ".end\n")
             jobs.append((name, corner, header))
+    # each deck through `signoff sim`, one ngspice thread and one run folder a deck, two at once
     write_config([bench_name(name, corner) for name, corner, _ in jobs])
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         for out in pool.map(lambda job: run(*job), jobs):

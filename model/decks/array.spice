@@ -2,12 +2,10 @@ model array: bit weights, top-plate capacitance and supply coupling of sar_core
 * ---------------------------------------------------------------------------------------------
 * array.spice: the DAC's weights as the top plates see them
 * ---------------------------------------------------------------------------------------------
-* sar_core in its conversion state: switches open, comparator in reset, top plates floating at
-* 0.9 V (1 TOhm). AC at 1 MHz: vref alone with only bit k's plates at vref gives C_k / C_T of
-* each side; vdda alone gives the top plates' coupling from the supply; a current into each top
-* plate gives C_T. model/bench.py supplies the header, the cells and sar_core.
+* model/bench.py adds the header, the cells and sar_core.
 
 * ---- supplies and levels --------------------------------------------------------------------
+* conversion state: switches open, comparator in reset
 vdd1 vdda   0     dc {vdd} ac 0
 vss1 vss    0     0
 vr   vref   0     dc {vref} ac 0
@@ -32,6 +30,7 @@ xcore vinp vinn vref vrefn clk sample dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp7 dp6 dp5 dp
 + vdda vss sar_core
 
 * ---- top plates: DC level and test currents -------------------------------------------------
+* floating at 0.9 V through 1 TOhm
 rbp  top_p tp_dc 1e12
 rbn  top_n tp_dc 1e12
 vtp  tp_dc 0     0.9
@@ -45,7 +44,7 @@ set noaskquit
 let w = 2 * pi * 1e6
 echo "# name value" > array.txt
 
-* bit weights
+* bit weights: vref alone at AC, only bit k's plates on vref, gives C_k / C_T
 alter vr acmag = 1
 foreach bit 7 6 5 4 3 2 1
   alter vp$bit dc = 0

@@ -1,15 +1,10 @@
 model comparator: offset, its supply slope and the decision time of sar_core's comparator
 * ---------------------------------------------------------------------------------------------
-* comparator.spice: the flip point of the strongarm and its latch, by staircase
+* comparator.spice: flip point of strongarm and latch, by bisection
 * ---------------------------------------------------------------------------------------------
-* Switches open, so the strobe runs on the bench clock (20 MHz through 50 Ohm); the top plates
-* are held through 100 Ohm at 0.9 V +- diff / 2, diff = centre + span * stair, where stair steps
-* from -1 to +1 in 19 even steps, one at each falling edge. cmp is read 20 ns after each strobe;
-* the first strobe of a run starts from the latch's power-up state and is not used.
-* The control section runs a coarse staircase (+-40 mV), then fine ones (+-4 mV about the coarse
-* flip) at vdda = vdd, vdd + 50 mV and vdd - 50 mV. cmp is 1 once top_p - top_n exceeds vos.
 
 * ---- supplies and levels --------------------------------------------------------------------
+* switches open, so the strobe runs on the bench clock
 vdd1 vdda   0 {vdd}
 vss1 vss    0 0
 vr   vref   0 {vref}
@@ -23,9 +18,11 @@ vip  vinp   0 0.9
 vin  vinn   0 0.9
 
 * ---- differential input ---------------------------------------------------------------------
+* top plates held through 100 Ohm at 0.9 V +- diff / 2, diff = trial + span * stair: the first
+* strobe sees the trial less 30 mV, so every trial starts from a 0, the second the trial itself
 vctr  ctr   0 0
-vspan span  0 40m
-vstair stair 0 pwl(0 -1 50n -1.000000 51n -0.894737 100n -0.894737 101n -0.789474 150n -0.789474 151n -0.684211 200n -0.684211 201n -0.578947 250n -0.578947 251n -0.473684 300n -0.473684 301n -0.368421 350n -0.368421 351n -0.263158 400n -0.263158 401n -0.157895 450n -0.157895 451n -0.052632 500n -0.052632 501n 0.052632 550n 0.052632 551n 0.157895 600n 0.157895 601n 0.263158 650n 0.263158 651n 0.368421 700n 0.368421 701n 0.473684 750n 0.473684 751n 0.578947 800n 0.578947 801n 0.684211 850n 0.684211 851n 0.789474 900n 0.789474 901n 0.894737 950n 0.894737 951n 1.000000)
+vspan span  0 30m
+vstair stair 0 pwl(0 -1 50n -1 51n 0)
 bdp   hp    0 v = 0.9 + 0.5 * (v(ctr) + v(span) * v(stair))
 bdn   hn    0 v = 0.9 - 0.5 * (v(ctr) + v(span) * v(stair))
 rhp   hp    top_p 100
@@ -37,62 +34,50 @@ xcore vinp vinn vref vrefn clk sample dp dn dn dn dn dn dn dp dn dn dn dn dn dn 
 + vdda vss sar_core
 
 * ---- control --------------------------------------------------------------------------------
+* A bisection of 9 trials between -30 and +30 mV at vdd, vdd + 0.1 V and vdd - 0.1 V; each trial
+* is a run of its own from the operating point, so no trial remembers another. cmp is read 10 ns
+* after the second strobe.
 .csparam vnom  = {vdd}
-.csparam vhigh = {vdd + 0.05}
-.csparam vlow  = {vdd - 0.05}
+.csparam vhigh = {vdd + 0.1}
+.csparam vlow  = {vdd - 0.1}
 .control
 set noaskquit
-save v(cmp) v(clk) v(stair) v(ctr) v(span)
+save v(cmp) v(clk)
 let vhalf = vnom / 2
-echo "# run strobe diff cmp" > stairs.txt
-let run = 0
-while run < 4
-  if run = 2
-    alter vdd1 dc = $&vhigh
-  end
-  if run = 3
-    alter vdd1 dc = $&vlow
-  end
-  tran 0.5n 1u 0 0.5n
-  let m = 0
-  let flip = -1
-  while m < 20
-    let ts = 25n + m * 50n + 1n
-    let tr = 45n + m * 50n
-    meas tran dnow find v(stair) at=$&ts
-    meas tran cnow find v(cmp) at=$&tr
-    meas tran centre find v(ctr) at=$&ts
-    meas tran width find v(span) at=$&ts
-    let diff = centre + width * dnow
-    echo "$&run $&m $&diff $&cnow" >> stairs.txt
+echo "# level flip_v" > flips.txt
+foreach level vnom vhigh vlow
+  let supply = $level
+  alter vdd1 dc = $&supply
+  let lo = -30m
+  let hi = 30m
+  let k = 0
+  while k < 9
+    let mid = (lo + hi) / 2
+    alter vctr dc = $&mid
+    tran 0.1n 86n 0 0.1n
+    meas tran cnow find v(cmp) at=85n
     if cnow > vhalf
-      if flip < 0
-        if m > 0
-          let flip = m
-          let flip_diff = diff - width / 19
-        end
-      end
+      let hi = mid
+    else
+      let lo = mid
     end
-    let m = m + 1
+    destroy all
+    let k = k + 1
   end
+  let flip = (lo + hi) / 2
+  echo "$level $&flip" >> flips.txt
 
-  * coarse run: decision time at its first 1, and the fine staircases' centre
-  if run = 0
-    if flip < 1
-      echo "comparator: no flip inside the coarse staircase"
-      quit 1
-    end
-    let tstrobe = 25n + flip * 50n
-    let tfrom = tstrobe - 5n
-    meas tran tclk when v(clk)=$&vhalf rise=1 td=$&tfrom
-    meas tran tcmp when v(cmp)=$&vhalf rise=1 td=$&tfrom
+  * decision time at half an LSB over the flip, at vdd
+  if supply = vnom
+    let over = flip + 4.6875m
+    alter vctr dc = $&over
+    tran 0.1n 86n 0 0.1n
+    meas tran tclk when v(clk)=$&vhalf rise=2
+    meas tran tcmp when v(cmp)=$&vhalf rise=1 td=70n
     let t_dec = (tcmp - tclk) * 1e9
     echo "t_dec $&t_dec" > decision.txt
-    alter vctr dc = $&flip_diff
-    alter vspan dc = 4m
+    destroy all
   end
-  destroy all
-  let run = run + 1
 end
 rusage time
 .endc

@@ -2,16 +2,6 @@ model track: input-dependent tracking delay and DAC settling of sar_core
 * ---------------------------------------------------------------------------------------------
 * track.spice: the sampling network's lag, then bit 7's settling
 * ---------------------------------------------------------------------------------------------
-* Tracking (switches closed, comparator in reset): the generator ramps vinp from 0.2 to 1.6 V and
-* vinn from 1.6 to 0.2 V at 1 V/us through 50 Ohm each; once steady, each top plate lags its
-* source by tau(v) * slope, so tau(v) = lag / slope at the levels 0.3 .. 1.5 V.
-* Settling: the inputs return to 0.9 V, the switches open at 1.6 us, and bit 7's P plate steps
-* from vref to vrefn at 1.65 us; tau_dac = (t at 1 % - t at 10 % of top_p's step) / ln 10.
-* Opening: from 1.8 us vinp ramps up from 0.2 to 1.6 V at 0.5 V/us and back down by 7.4 us
-* (vinn the other way); sample falls as vinp crosses each level, after 150 ns of tracking. The
-* held plate 45 ns later less the source at sample's fall is e = inj(v) + slope * delay(v), so
-* the two ramps give what the opening leaves on the plate, inj, and the effective sampling
-* instant after sample's fall, delay, at each level and side.
 
 * ---- supplies and levels --------------------------------------------------------------------
 vdd1 vdda  0 {vdd}
@@ -19,6 +9,7 @@ vss1 vss   0 0
 vr   vref  0 {vref}
 vrn  vrefn 0 0
 vclk clk   0 0
+* sample: tracking to 1.6 us, then falls as vinp crosses each level, after 150 ns of tracking
 vsmp sample 0 pwl(
 + 0 {vdd} 1.6u {vdd} 1.6001u 0 1850.000n 0 1850.230n {vdd} 1999.885n {vdd} 2000.115n 0
 + 2050.000n 0 2050.230n {vdd} 2199.885n {vdd} 2200.115n 0 2250.000n 0 2250.230n {vdd}
@@ -45,6 +36,7 @@ vn7 dn7 0 0
 vlo dlo 0 {vdd}
 
 * ---- inputs ---------------------------------------------------------------------------------
+* 1 V/us ramps to 1.5 us, 0.9 V for the settling, then 0.5 V/us up and back down by 7.4 us
 vgp ain_p 0 pwl(
 + 0 0.2 100n 0.2 1.5u 1.6 1.52u 0.9 1.78u 0.9 1.79u 0.2 1.8u 0.2 4.6u 1.6 7.4u 0.2 )
 vgn ain_n 0 pwl(
@@ -64,6 +56,7 @@ set noaskquit
 save v(ain_p) v(ain_n) v(top_p) v(top_n) v(sample) v(xcore.en)
 tran 1n 7.4u 0 1n
 echo "# level tau_p_ns tau_n_ns" > track.txt
+* tracking: a steady top plate lags its source by tau(v) * slope
 let slope = 1e6
 let k = 0
 while k < 13
@@ -80,7 +73,7 @@ while k < 13
   let k = k + 1
 end
 
-* bit 7's step on top_p
+* bit 7's step on top_p: tau_dac = (t at 1 % - t at 10 % of the step) / ln 10
 meas tran v0 find v(top_p) at=1.649u
 meas tran v1 find v(top_p) at=1.749u
 let th10 = v1 + 0.1 * (v0 - v1)
@@ -90,7 +83,8 @@ meas tran t01 when v(top_p)=$&th01 fall=1 td=1.649u
 let tau_dac = (t01 - t10) / ln(10) * 1e9
 echo "tau_dac $&tau_dac" > settle.txt
 
-* the openings on the ramps: held plate less the source at sample's fall, up and down
+* The openings on the ramps: the held plate 45 ns later less the source at sample's fall is
+* e = inj(v) + slope * delay(v), so the two ramps give inj and the sampling delay at each level.
 echo "# level e_up_p e_dn_p e_up_n e_dn_n" > inject.txt
 let k = 0
 while k < 13

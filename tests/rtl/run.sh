@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
-# Build and run the RTL bench of sar_logic in Icarus, in the folder given as $1 (or
-# $SIGNOFF_DIR). Prints the bench's `checks = M` and `failures = N`; exits non-zero, with
-# no failures figure, if the bench could not be built or did not finish.
-#   bash tests/rtl/run.sh build/scratch/logic/rtl
+# ---------------------------------------------------------------------------------------------
+# run.sh: the RTL bench of sar_logic, in Icarus
+# ---------------------------------------------------------------------------------------------
+# bash tests/rtl/run.sh [RUN_FOLDER]      (default $SIGNOFF_DIR)
+# Exits non-zero, with no failures figure, if the bench could not be built or did not finish.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 dir=${1:-${SIGNOFF_DIR:-}}

@@ -1,18 +1,7 @@
-// tb_sar_logic: self-checking bench of sar_logic (Icarus, iverilog -g2012).
-//
-// The bench holds an ideal differential DAC and comparator: the input is held at the
-// falling edge of sample, and at each rising edge of clk the comparator decides the sign of
-//   vd = vin + (vref/256) * sum_k 2^k * (p_k - n_k),   p_k = ~dacp_b[k], n_k = ~dacn_b[k],
-// in LSB units (LSB = 2.4 V / 256, vref/256 = LSB/2); cmp follows 2 ns after the edge and
-// holds until the next rising edge. A bench state counter, restarted by reset, checks
-// every state's outputs at the rising edge (mid-state) against the rules of sar_logic:
-// sample, valid, the DAC pattern of each bit (trial, decided, undecided, SAMPLE pattern)
-// and dout. Outputs may change only at a falling clk edge or while rst_n is low.
-//
-// Cases: every code 0..255 with the input at its centre; reset asserted in mid-conversion
-// (outputs at once at their reset values) and the next conversion right; comparator stuck
-// high (255) and stuck low (0). Last line: failures = N (every mismatch counted; a run
-// that did not complete all its checks counts as failed too).
+// ---------------------------------------------------------------------------------------------
+// tb_sar_logic.sv: self-checking RTL bench of sar_logic
+// ---------------------------------------------------------------------------------------------
+// The last line is failures = N; a run that did not complete all its checks counts as failed.
 
 `timescale 1ns / 1ps
 
@@ -30,10 +19,12 @@ module tb_sar_logic;
   int failures = 0;
   int checks = 0;
 
-  // Clock: rising edges at 25 + 50 n ns, falling edges at 50 n ns.
+  // clock, falling at 50 n ns
   always #(TCLK / 2) clk = ~clk;
 
-  // --- Ideal sampled input, DAC and comparator --------------------------------------
+  // ---- ideal input, DAC and comparator --------------------------------------------------------
+  // In LSB (vref/256 = LSB/2): vd = vin + (vref/256) * sum_k 2^k * (~dacp_b[k] - ~dacn_b[k]).
+  // cmp follows 2 ns after each rising edge and holds until the next.
   real vin = 0.0;      // differential input, LSB
   real vheld = 0.0;    // held at the sampling instant
   int  stuck = -1;     // -1: ideal comparator; 0 or 1: comparator output stuck there
@@ -53,7 +44,8 @@ module tb_sar_logic;
     cmp <= #2 d;
   end
 
-  // --- Reference state counter and checks -------------------------------------------
+  // ---- reference state counter and checks -----------------------------------------------------
+  // Every state's outputs are checked at the rising edge, mid-state.
   // ph: 0 SAMPLE, 1..8 B7..B0, 9 DONE; -1 before the first reset release.
   int         ph = -1;
   logic [7:0] expb;        // decisions so far (bench's own record of cmp)
@@ -80,7 +72,7 @@ module tb_sar_logic;
     end
   end
 
-  // Expected pattern of bit k in the current state: {dacp_b[k], dacn_b[k]}.
+  // expected {dacp_b[k], dacn_b[k]} now
   function automatic logic [1:0] pattern(input int k);
     int j;
     if (ph <= 0 || ph == 9) return (k == 7) ? 2'b00 : 2'b11;   // SAMPLE pattern (and reset)
@@ -109,7 +101,7 @@ module tb_sar_logic;
   always @(sample or valid or dacp_b or dacn_b or dout)
     if (rst_n === 1'b1 && ($realtime - tneg) > `TQ) fail("output changed away from a falling edge");
 
-  // --- Stimulus -----------------------------------------------------------------------
+  // ---- stimulus -------------------------------------------------------------------------------
   task automatic convert(input real v, input logic [7:0] want, input string what);
     vin = v;
     @(negedge sample);        // sampling instant
@@ -141,7 +133,7 @@ module tb_sar_logic;
     #(3 * TCLK);
     release_reset();
 
-    // Every code at its centre.
+    // every code at its centre
     for (int c = 0; c <= 255; c++) begin
       convert(centre(c), c[7:0], $sformatf("code %0d", c));
       good++;
@@ -161,7 +153,7 @@ module tb_sar_logic;
     convert(centre(93), 8'd93, "first conversion after reset");
     convert(centre(94), 8'd94, "second conversion after reset");
 
-    // Comparator stuck high and stuck low.
+    // comparator stuck high and low
     stuck = 1;
     convert(centre(3), 8'd255, "comparator stuck high");
     stuck = 0;
@@ -181,7 +173,7 @@ module tb_sar_logic;
     $finish(0);
   end
 
-  // Watchdog: a hung run is a failed run.
+  // watchdog: a hung run fails
   initial begin
     #(300 * 500.0);
     failures++;

@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------------------------
+# datasheet_tables.py: the datasheet's generated tables from a sign-off run
+# ---------------------------------------------------------------------------------------------
+"""Rewrites the generated sections of doc/datasheet.md from a finished `signoff run`.
+
+    python3 tools/datasheet_tables.py --run build/signoff/scarp_telem --name "CI run of 080806a"
+
+Sections between `<!-- generated: NAME -->` and `<!-- end: NAME -->`:
+    rows    every row of the sign-off configuration at every corner: limit, figure, margin, view
+    area    device area of each leaf block from its netlist (W x L of every transistor, MIM area)
+"""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DATASHEET = ROOT / "doc" / "datasheet.md"
+
+# what each bench simulates
+VIEWS = {
+    "model": "model, extracted array", "rtl": "RTL", "logic": "RTL and model", "flow": "routed logic",
+    "tgate": "schematic", "comparator": "schematic", "cmp_offset": "schematic", "cosim_smoke": "RTL, ideal analog",
+    "aggressor_check": "kit cells",
+}
+EXTRACTED = "transistors, extracted array"
+
+
+def rows(run):
+    config = tomllib.loads((ROOT / "signoff" / "scarp_telem.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff" / "scarp_telem.limits.toml").read_text())
+    specs = limits["spec"] + config["spec"]
+    values = {}
+    for row in csv.DictReader((run / "spec" / "values.csv").open()):
+        values.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["unit"]))
+    lines = ["| row | where | limit | figure | margin | view |", "|---|---|---|---|---|---|"]
+    for spec in specs:
+        name, bench = spec["name"], spec["figure"].split(".")[0]
+        view = VIEWS.get(bench, EXTRACTED)
+        if "min" in spec and "max" in spec:
+            limit = f"{spec['min']:g} to {spec['max']:g}"
+        elif "min" in spec:
+            limit = f"at least {spec['min']:g}"
+        elif "max" in spec:
+            limit = f"at most {spec['max']:g}"
+        else:
+            limit = "printed"
+        statistic = spec.get("statistic")
+        found = values.get(name)
+        if not found:
+            lines.append(f"| {name} | | {limit} {spec.get('unit', '')} | not measured | | {view} |")
+            continue
+        for where, value, unit in found:
+            margin = ""
+            if "min" in spec and "max" in spec:
+                margin = f"{min(value - spec['min'], spec['max'] - value):.3g}"
+            elif "min" in spec:
+                margin = f"{value - spec['min']:.3g}"
+            elif "max" in spec:
+                margin = f"{spec['max'] - value:.3g}"
+            shown = f"{value:.4g}" + (f" ({statistic})" if statistic else "")
+            lines.append(f"| {name} | {where} | {limit} {unit} | {shown} | {margin} | {view} |")
+    return "\n".join(lines)
+
+
+# ---- area ------------------------------------------------------------------------------------
+def device_area(path):
+    """W x L of every transistor and L x W of every MIM capacitor of a netlist, in um^2."""
+    total = 0.0
+    for line in path.read_text().splitlines():
+        if line.startswith("*") or not re.match(r"(?i)^x", line):
+            continue
+        words = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+        if "w" in words and "l" in words:
+            total += float(words["w"]) * float(words["l"])
+    return total
+
+
+def area(run):
+    lines = ["| block | area | how it is counted |", "|---|---|---|"]
+    for cell in ["tgate", "clock_buffer", "strongarm", "sr_latch", "dac_driver"]:
+        count = {"tgate": 2, "dac_driver": 2}.get(cell, 1)
+        value = device_area(ROOT / "spice" / f"{cell}.spice") * count
+        lines.append(f"| {cell}{f' (x{count})' if count > 1 else ''} | {value:.0f} um^2 | device W x L, schematic |")
+    lines.append("| input capacitors | 512 um^2 | two 16 x 16 um MIM units (spice/sar_core.spice) |")
+    lines.append("| cdac | 146.5 x 123.0 um = 18 030 um^2 | drawn (layout/cdac.py, make array) |")
+    value = device_area(ROOT / "spice" / "decap.spice")
+    lines.append(f"| decap (x2, vdda and vddd) | 2 x {value:.0f} um^2 | MOS gate W x L, schematic (not drawn) |")
+    lines.append("| sar_logic | 60 x 60 um = 3 600 um^2 (cells 1 448 um^2) | routed die of the OpenROAD flow (make flow) |")
+    return "\n".join(lines)
+
+
+def replace(text, name, body):
+    pattern = re.compile(rf"(<!-- generated: {name} -->\n).*?(\n<!-- end: {name} -->)", re.S)
+    if not pattern.search(text):
+        raise SystemExit(f"datasheet_tables: doc/datasheet.md has no section {name}")
+    return pattern.sub(lambda match: match[1] + body + match[2], text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "scarp_telem")
+    parser.add_argument("--name", required=True, help="the run's name, as the datasheet cites it")
+    args = parser.parse_args()
+    text = DATASHEET.read_text()
+    note = f"Generated by tools/datasheet_tables.py from the {args.name}.\n\n"
+    text = replace(text, "rows", note + rows(args.run))
+    text = replace(text, "area", note + area(args.run))
+    DATASHEET.write_text(text)
+    print("datasheet_tables: doc/datasheet.md")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

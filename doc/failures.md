@@ -133,6 +133,18 @@ kept. The figures that count are the sign-off's (README, Results, which names it
 - **The transistor-level logic deck took 8 minutes** with a 50 ps step. Fix: 0.5 ns largest step
   (the average current moved by 1 %).
 
+- **The routed logic is slower than the synthesised netlist.** The stock OpenROAD flow builds a
+  clock tree (five clkbuf_8) and a buf_2 on every port, so clk to sample is 0.79 to 0.93 ns at tt
+  (OpenSTA on the routed netlist and its parasitics) against 0.57 to 0.71 ns before, and the logic
+  draws 16.9 uA on vddd against 11.9 uA (power bench). The d_cosim stand-in took both: its delay
+  went from 0.525 to 0.745 ns and its supply current to 16.9 uA. The sampling instant moved 0.22 ns
+  later, and the sndr record moved from 47.63 to 47.03 dB at tt and from 47.80 to 47.26 dB at
+  ss_cold (`signoff sim`, sndr). The 32-point record's SNDR moves by about 1 dB a code, so the
+  margin to sndr_corners' 47 dB is now small at both corners; the instant was not tuned to the record.
+- **The flow's first floorplan took 465 s in detailed routing**: a power stripe on the core's edge
+  crowded the pins with its via stacks. Fix: an explicit die and core (flow/config.mk) that keep
+  every stripe 8 um inside the core.
+
 ## System benches
 
 - **`.if` in a deck broke the kit's models.** Cause: with `.if` in the netlist, ngspice evaluated
@@ -192,3 +204,54 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   break-before-make pre-drivers, equal rise and fall, and final devices sized for the hold. Not
   built: the row stays in signoff/pending with its best figure until the whole specification is
   built.
+
+## Real-number model and its bench
+
+- **The model's first cut gave 49.9 dB on the sndr record at tt against the transistors' 47.6 dB.**
+  It held the tracked plate, dv/dt = (v_in - v) / tau(v), at the switches' opening. The transistor
+  track bench (benches/track.spice, sampling network alone, ideally quantised) gave the
+  transistors' codes within three, with a lag of 2.5 ns behind the instant and a held gain of
+  1.005. Two mechanisms were missing: the opening switches leave a charge on each plate that
+  depends on the input (0.5 % of gain and an S-shaped error, HD3 about -61 dBc at tt), and the
+  effective instant moves with the input as the gates turn off. Fix: the track deck opens the
+  switches on rising and falling ramps at 13 levels, which separates the charge, inj(v), from the
+  effective instant, delay(v); the model holds the input at t_logic + delay(v) plus inj(v) plus
+  what the track has not settled. The model then gave 48.38 dB against 47.63 dB at tt and 47.80
+  against 47.80 dB at ss_cold (`signoff sim`, model and sndr, before the routed logic's timing).
+- **inj(v) of side N was read backwards**: a row of the ramp table holds vinp at its level and
+  vinn at 1.8 V less it, and the first bench took N's column at P's level. The two sides' charges
+  then cancelled and the codes did not move. Fix: N's column reversed (model/bench.py).
+- **The comparator staircase failed at 2 of 30 samples at ff_hot**: the first strobe of each run
+  starts from the latch's power-up state, and near its flip the latch repeats its last decision
+  for a step. Fix: the first strobe is left out and the flip is the step that best splits the
+  staircase into 0s below and 1s above, with at most three strobes disagreeing.
+- **The comparator's staircase gave erratic flips at ff_cold**, and the model bench stopped at 3 of
+  the 25 spur runs of the CI run of 080806a ("no flip inside it"): after five to seven 1s, a
+  rising staircase read 0s again at +3 to +4 mV, and the offsets' supply slopes reached 38 mV/V
+  (a spur of 56.6 dB at ff_cold). Repeating the deck with another time step showed that decisions
+  within a few mV of the flip moved with the step: the same trials gave offsets of 3.5 and
+  -0.06 mV at 0.1 and 0.5 ns. Fix: a bisection of 9 trials at each supply level, each trial a run
+  of its own from the operating point (a first strobe 30 mV low, then the trial) at 0.1 ns steps;
+  the three samples then gave slopes under 1 mV/V and spurs of 80 to 94 dB. The transistor
+  benches were not rerun at a finer step.
+- **The bench stopped on the planted array slip**: it required 16 hits in every inner code, and a
+  code narrowed by the slip had 13. That mixed the record's design with its result. Fix: the
+  record is sized so that a code of nominal width at mid-scale gets 16 hits or more (25 with
+  10240 points), and a narrow code is a DNL, not a failed record.
+- **trrandom's draws cannot be shared with the model.** ngspice draws trrandom values from the
+  generator that the kit's mismatch parameters also use at parse time, so a small deck with the
+  same sources and seed gives other values than the sndr bench (checked on the offset deck and a
+  three-source deck). Fix: the system benches' comparator and kT/C draws are seeded numpy draws in
+  a generated PWL file (benches/noise_seq.spice, tools/noise_seq.py), which the model reads too.
+  The tt record moved from 48.35 to 47.63 dB with the new draws, and the quiet record to the same
+  47.63 dB (goal r2_sndr_gap_db met, 0.00 dB).
+- **CI's CPU budget was spent before the model.** ngspice sets trtol to 1 for the whole circuit once
+  an XSPICE device is present (d_cosim and its bridges), which tripled the time points of every
+  system bench. Fix: `set xtrtol=7` (signoff/scarp_telem.toml) and KLU in the system frame: dcl at
+  tt went from 469 to 154 CPU-seconds with the same codes, and the settle bench at ss_cold from 188
+  to 65 s with 0.0058 against 0.0055 LSB.
+- **Two review faults are not caught by sndr.** 1.5 Cu more on each top plate (design review R1)
+  gives 46.97 dB at tt, over the row's 46 dB, though C_T passes 256 Cu (r1_top_plate fails at
+  256.9 Cu); the drivers' low side on die vss (R2) moves no code of the record. Both stay planted
+  and are listed as misses in signoff/pending.
+
