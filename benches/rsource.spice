@@ -13,8 +13,8 @@ rsource: largest source resistance that tracks a full-scale step to 0.25 LSB
 .options method=gear
 
 * ---- parameters -----------------------------------------------------------------------------
-* logic timing as in benches/track.spice: outputs move 0.576 ns after each clk fall, 0.23 ns ramps
-.param t_logic = 0.576n
+* logic timing as in benches/track.spice: outputs move 0.796 ns after each clk fall, 0.23 ns ramps
+.param t_logic = 0.796n
 .param t_ramp  = 0.23n
 .param t_conv  = 220n
 .param t_done  = {600n + t_logic}

@@ -13,11 +13,11 @@ track: the sampling network alone on the sndr record's sine, 32 held samples
 
 * ---- parameters -----------------------------------------------------------------------------
 * sample follows each clk fall by the logic's delay: 50 ps to the clock's midpoint, 1 ps bridge,
-* 0.525 ns clk to output, 0.23 ns ramp (benches/logic_cosim.spice)
+* 0.745 ns clk to output, 0.23 ns ramp (benches/logic_cosim.spice)
 .param f_in      = 437.5k
 .param amp_in    = 0.6
 .param phase_in  = -25.875
-.param t_logic   = 0.576n
+.param t_logic   = 0.796n
 .param t_ramp    = 0.23n
 .param t_first   = 200n
 

@@ -27,14 +27,14 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
        on the array alone, CI run; sndr prints ``clipped``
      - met; the planted fault tests/faults/top_plate_extra_cp.patch (1.5 Cu more on each top
        plate) is caught by r1_top_plate (fault top_plate_extra_cp) and is a listed miss aimed at
-       sndr, which keeps 46.97 dB (fault top_plate_extra_cp_sndr, signoff/pending)
+       sndr, which keeps 46.43 dB (fault top_plate_extra_cp_sndr, signoff/pending)
    * - R2: die-vss bounce is differential for the DAC
      - serious
      - the drivers' low side and the dummies on vrefn; damped decaps on both rails
      - goal r2_sndr_gap_db (sndr against sndr_quiet, same seeds) and row r2_code244, CI run
      - met (0.00 dB with the seeded draws of benches/noise_seq.spice); the planted fault
-       tests/faults/drivers_on_vss.patch aimed at sndr is a listed miss: no code of the record
-       moves (fault drivers_on_vss, signoff/pending)
+       tests/faults/drivers_on_vss.patch aimed at sndr is a listed miss: the record keeps 46.63 dB
+       (fault drivers_on_vss, signoff/pending)
    * - R3: comparator noise cannot come from ``.noise``
      - serious
      - S-curve bench with seeded channel-noise currents; the system benches inject one declared
@@ -63,7 +63,8 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - row r6_sample_delay and goal sndr_model_gap_db at tt, the project's goals
        model_gap_ss_cold_db and model_gap_ss_hot_db, CI run; the planted fault
        tests/faults/model_instant_3ns.patch run by hand with ``signoff sim`` (model at tt, nominal):
-       49.61 dB against the transistors' 47.63 dB, a gap of 1.98 dB over the goal's 1.5
+       48.95 dB against the transistors' 47.03 dB (CI run), a gap of 1.93 dB over the goal's 1.5,
+       on a patched copy of 01df583
      - goal met; the fault cannot be a [[fault]] entry, as signoff aims none at a goal (a 'tool:'
        row in signoff/pending)
    * - Second review, case 1: the rows pass with bits 1 and 0 stuck
@@ -112,11 +113,13 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - met
    * - F7: the noise injection steps instantly
      - moderate
-     - a 0.1 ns edge filter on the drive (benches/noise_inj.spice)
+     - a 0.1 ns edge filter on the drive (benches/noise_inj.spice); the draws are now a seeded PWL
+       (benches/noise_seq.spice)
      - row plate_range on the sndr record, CI run
-     - the solver's one-point excursions are gone; the row stays open after three recorded
-       tries: the conversion's own switching moves held plates up to 484 mV past the reference
-       (tt), most at the edge into DONE (doc/failures.md, signoff/pending)
+     - the solver's one-point excursions are gone; the row stays unmet with three recorded
+       attempts (doc/attempts/plate_range_1.md to _3.md, the row's out_of_reach): the conversion's
+       own switching moves held plates up to @PLATE@ mV past the reference, most at the edge into
+       DONE (doc/failures.md, signoff/pending)
    * - F8: house rules
      - minor
      - no project file names a lead, a brief or an issue; this table is doc/design_review.rst
@@ -135,9 +138,20 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - met
    * - G3: CI passes 30 minutes once the model and the array land
      - serious
-     - every bench prints its CPU time; the logic's fault aims at a one-corner row; the circuit
-       faults aim at rows without mismatch samples whose benches are short (dac_tau: two corners
-       of a few CPU-seconds; r3_comparator_noise_hot: one corner, about 3 CPU-minutes); sweeps
-       are make targets (crossings, rsource)
-     - the CI run's CPU total (README)
-     - within 180 CPU-minutes (README)
+     - every bench prints its CPU time; each planted fault aims at a row with one corner and no
+       mismatch samples (the array's slip at model_dnl_tt, one model run); the system benches keep
+       ngspice's default truncation control with d_cosim (xtrtol) and use KLU, about three times
+       faster; a model run takes about 25 CPU-seconds; sweeps are make targets (crossings,
+       rsource, fft)
+     - the CI run's time and CPU total (README)
+     - @CPU@ CPU-minutes and @WALL@ on 8 cores
+   * - The plan's third step: the model, the logic's bench around it and the logic's flow
+     - serious
+     - model/ (real-number model, its bench and block decks), tests/logic (the logic around the
+       model), flow/ (the stock OpenROAD flow with slow and fast corners); planted fault
+       tests/faults/cdac_bit5_slip.patch
+     - rows model_dnl, model_inl, model_missing, model_spur, model_sndr_slow, model_sndr32,
+       model_dnl_tt, logic_bench, flow_violations, flow_setup_slack, flow_hold_slack, goal
+       sndr_model_gap_db and the project's goals at ss_cold and ss_hot, CI run; fault
+       cdac_bit5_slip against model_dnl_tt
+     - met

@@ -68,15 +68,26 @@ def rows(run):
 
 
 # ---- area ------------------------------------------------------------------------------------
+def sizes():
+    """The size include's parameters (spice/sizes.spice), by name."""
+    found = {}
+    for line in (ROOT / "spice" / "sizes.spice").read_text().splitlines():
+        if line.startswith(".param"):
+            found.update({name: float(value) for name, value in re.findall(r"(\w+)\s*=\s*([\d.eE+-]+)", line)})
+    return found
+
+
 def device_area(path):
-    """W x L of every transistor and L x W of every MIM capacitor of a netlist, in um^2."""
+    """W x L of every transistor and MIM capacitor of a netlist, in um^2 (the gate or plate area)."""
+    known = sizes()
     total = 0.0
-    for line in path.read_text().splitlines():
+    for line in path.read_text().replace("\n+", " ").splitlines():
         if line.startswith("*") or not re.match(r"(?i)^x", line):
             continue
-        words = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+        words = dict(re.findall(r"\b([wl])=(\{[^}]*\}|[\d.eE+-]+)", line))
         if "w" in words and "l" in words:
-            total += float(words["w"]) * float(words["l"])
+            w, l = (eval(words[key].strip("{}"), {}, dict(known)) for key in "wl")
+            total += float(w) * float(l)
     return total
 
 
@@ -95,10 +106,10 @@ def area(run):
 
 
 def replace(text, name, body):
-    pattern = re.compile(rf"(<!-- generated: {name} -->\n).*?(\n<!-- end: {name} -->)", re.S)
+    pattern = re.compile(rf"(<!-- generated: {name} -->\n).*?(<!-- end: {name} -->)", re.S)
     if not pattern.search(text):
         raise SystemExit(f"datasheet_tables: doc/datasheet.md has no section {name}")
-    return pattern.sub(lambda match: match[1] + body + match[2], text)
+    return pattern.sub(lambda match: match[1] + body + "\n" + match[2], text)
 
 
 def main():

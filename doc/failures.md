@@ -251,7 +251,7 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   tt went from 469 to 154 CPU-seconds with the same codes, and the settle bench at ss_cold from 188
   to 65 s with 0.0058 against 0.0055 LSB.
 - **Two review faults are not caught by sndr.** 1.5 Cu more on each top plate (design review R1)
-  gives 46.97 dB at tt, over the row's 46 dB, though C_T passes 256 Cu (r1_top_plate fails at
-  256.9 Cu); the drivers' low side on die vss (R2) moves no code of the record. Both stay planted
-  and are listed as misses in signoff/pending.
+  gives 46.43 dB at tt, over the row's 46 dB, though C_T passes 256 Cu (r1_top_plate fails at
+  256.9 Cu); the drivers' low side on die vss (R2) gives 46.63 dB (CI run of 080806a, faults).
+  Both stay planted and are listed as misses in signoff/pending.
 
