@@ -116,9 +116,9 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - a 0.1 ns edge filter on the drive (benches/noise_inj.spice); the draws are now a seeded PWL
        (benches/noise_seq.spice)
      - row plate_range on the sndr record, CI run
-     - the solver's one-point excursions are gone; the row stays unmet with three recorded
-       attempts (doc/attempts/plate_range_1.md to _3.md, the row's out_of_reach): the conversion's
-       own switching moves held plates up to @PLATE@ mV past the reference, most at the edge into
+     - the solver's one-point excursions are gone; the row stays unmet with four recorded
+       attempts (doc/attempts/plate_range_1.md to _4.md, the row's out_of_reach): the conversion's
+       own switching moves held plates up to 492 mV past the reference, most at the edge into
        DONE (doc/failures.md, signoff/pending)
    * - F8: house rules
      - minor
@@ -144,7 +144,7 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
        faster; a model run takes about 25 CPU-seconds; sweeps are make targets (crossings,
        rsource, fft)
      - the CI run's time and CPU total (README)
-     - @CPU@ CPU-minutes and @WALL@ on 8 cores
+     - 94.3 CPU-minutes and 15 min 0 s on 8 cores
    * - The plan's third step: the model, the logic's bench around it and the logic's flow
      - serious
      - model/ (real-number model, its bench and block decks), tests/logic (the logic around the

@@ -24,34 +24,37 @@ SystemVerilog (ten 20 MHz cycles a conversion). The input common-mode range is 0
 
 ## 1. Results
 
-Every figure below is from one run: `bash .ci/run` on a clean clone of commit b5b0965 with an
-empty HOME, 2026-12-25 (`signoff run signoff/scarp_telem.toml`, verdict SIGNOFF OPEN; 28 min 34 s on 8
-cores, 179.3 CPU-minutes in all). The array is its capacitance-only extraction in every bench; the
-other blocks are their schematics with estimated wire loads.
+Every figure below is from one run: `bash .ci/run` on a clean clone of commit 171c63c with an
+empty HOME, 2026-12-25 (`signoff run signoff/scarp_telem.toml`, verdict SIGNOFF OPEN; 15 min 0 s on 8
+cores, 94.3 CPU-minutes in all). The array is its capacitance-only extraction in every bench; the
+other blocks are their schematics with estimated wire loads, and the power bench runs the routed
+logic at transistor level. The model rows are the real-number model's, its parameters from the same
+corner's and sample's block simulations. The datasheet, doc/datasheet.md, gives every row at every
+corner with its margin.
 
 The specification's rows and the project's own rows are listed with the worst figure of the run.
 
 | row (limit) | worst figure | where | state |
 |---|---|---|---|
-| dc_fit_err (at most 1 LSB) | 0.935584 LSB | tt, 5 values from 0.00026751 to 0.93558 | met |
-| dc_gain_err (at least -5, at most 5 %) | 0.822453 % | ff_cold, 5 values from -3.5191e-05 to 0.82245 | met |
-| sndr (at least 46 dB) | 48.3487 dB | tt | met |
+| dc_fit_err (at most 1 LSB) | 0.891509 LSB | tt, 5 values from 0.00026751 to 0.89151 | met |
+| dc_gain_err (at least -5, at most 5 %) | 0.707901 % | ff_hot, 5 values from -3.5191e-05 to 0.7079 | met |
+| sndr (at least 46 dB) | 47.0265 dB | tt | met |
 | ripple_shift (at most 1 LSB) | 0 LSB | tt, 5 values from 0 to 0 | met |
-| settle_err (at most 0.25 LSB) | 0.0260107 LSB | ss_hot, 2 values from 0.0055467 to 0.026011 | met |
-| power (at most 250 uW) | 64.22572 uW | tt | met |
-| logic_bench (at most 0 failures) | not measured | no bench yet (the model and the flow are next) | open (signoff/pending) |
-| flow_violations (at most 0 violations) | not measured | no bench yet (the model and the flow are next) | open (signoff/pending) |
-| flow_setup_slack (at least 0 ns) | not measured | no bench yet (the model and the flow are next) | open (signoff/pending) |
-| flow_hold_slack (at least 0 ns) | not measured | no bench yet (the model and the flow are next) | open (signoff/pending) |
-| model_dnl (at most 0.5 LSB) | not measured | no bench yet (the model and the flow are next) | open (signoff/pending) |
-| model_inl (at most 0.75 LSB) | not measured | no bench yet (the model and the flow are next) | open (signoff/pending) |
-| model_missing (at most 0 codes) | not measured | no bench yet (the model and the flow are next) | open (signoff/pending) |
-| model_spur (at least 55 dB) | not measured | no bench yet (the model and the flow are next) | open (signoff/pending) |
+| settle_err (at most 0.25 LSB) | 0.0263648 LSB | ss_hot, 2 values from 0.0053333 to 0.026365 | met |
+| power (at most 250 uW) | 73.17018 uW | tt | met |
+| logic_bench (at most 0 failures) | 0 failures | tt | met |
+| flow_violations (at most 0 violations) | 0 violations | tt | met |
+| flow_setup_slack (at least 0 ns) | 0.164 ns | tt | met |
+| flow_hold_slack (at least 0 ns) | 0.167 ns | tt | met |
+| model_dnl (at most 0.5 LSB) | 0.202601 LSB | tt sample 10, 30 values from 0.12129 to 0.2026 | met |
+| model_inl (at most 0.75 LSB) | 0.234499 LSB | tt sample 16, 30 values from 0.14405 to 0.2345 | met |
+| model_missing (at most 0 codes) | 0 codes | tt sample 1, 30 values from 0 to 0 | met |
+| model_spur (at least 55 dB) | 79.5054 dB | tt sample 2, 25 values from 79.505 to 99.595 | met |
 | rtl_failures (at most 0 failures) | 0 failures | tt | met |
 | cosim_failures (at most 0 failures) | 0 failures | tt | met |
 | aggressor_form (at most 1 %) | 0 % | tt | met |
 | r1_top_plate (at most 256 Cu) | 255.7068 Cu | ff_hot, 5 values from 255.22 to 255.71 | met |
-| r2_code244 (at most 1 LSB) | 0 LSB | tt | met |
+| r2_code244 (at most 1 LSB) | 1 LSB | tt | met |
 | r3_comparator_noise (at most 0.85 mV) | 0.5663 mV | tt | met |
 | r3_comparator_noise_hot (at most 0.85 mV) | 0.673 mV | ss_hot | met |
 | cmp_decision (at most 5 ns) | 1.79032 ns | ss_cold, 2 values from 1.7045 to 1.7903 | met |
@@ -61,32 +64,45 @@ The specification's rows and the project's own rows are listed with the worst fi
 | r5_switch_ron (at most 2000 Ohm) | 1111.04 Ohm | ss_cold, 2 values from 809.26 to 1111 | met |
 | r5_switch_leak (at most 2 nA) | 1.23635 nA | ss_hot, 2 values from 0.050543 to 1.2364 | met |
 | dac_tau (at most 3 ns) | 1.83498 ns | ss_cold, 2 values from 1.7627 to 1.835 | met |
-| sndr_corners (at least 47 dB) | 47.8034 dB | ss_cold, 5 values from 47.803 to 51.184 | met |
-| plate_range (at most 100 mV) | 496.6045 mV | ff_hot, 5 values from 440.12 to 496.6, 5 outside | open (signoff/pending) |
-| cm_fit (at most 1 LSB) | 0.545832 LSB | ff_hot, 3 values from 0.00015271 to 0.54583 | met |
+| sndr_corners (at least 47 dB) | 47.0265 dB | tt, 5 values from 47.026 to 49.984 | met |
+| plate_range (at most 100 mV) | 491.9468 mV | ff_cold, 5 values from 440.97 to 491.95, 5 outside | open (signoff/pending) |
+| cm_fit (at most 1 LSB) | 0.58752 LSB | ff_hot, 3 values from 0.00015271 to 0.58752 | met |
 | cm_over (at most 0 conversions) | 0 conversions | ss_cold, 3 values from 0 to 0 | met |
-| offset, stretch (at most 2 LSB) | 1.1875 LSB | tt, worst of 30 mismatch samples | met |
-| goal sndr_model_gap_db | not measured | tt | open (signoff/pending) |
-| goal r2_sndr_gap_db | 0.8963 (at most 0.5) | tt | open (signoff/pending) |
+| model_dnl_tt (at most 0.5 LSB) | 0.130902 LSB | tt | met |
+| offset, stretch (at most 2 LSB) | 1.0625 LSB | tt sample 11, 30 values from 0.0625 to 1.0625 | met |
+| model_sndr_slow, stretch (at least 47 dB) | 49.0472 dB | ss_hot, 2 values from 49.047 to 49.278 | met |
+| model_sndr32, stretch (no limit) | 47.6064 dB | tt | printed |
+| r2_quiet_sndr, stretch (no limit) | 47.0265 dB | tt | printed |
+| r6_sample_delay, stretch (no limit) | 1.0126 ns | tt | printed |
+| sndr_ss_cold, stretch (no limit) | 47.2578 dB | ss_cold | printed |
+| sndr_ss_hot, stretch (no limit) | 48.8014 dB | ss_hot | printed |
+| model_sndr32_ss_cold, stretch (no limit) | 47.2578 dB | ss_cold | printed |
+| model_sndr32_ss_hot, stretch (no limit) | 49.0036 dB | ss_hot | printed |
+| goal sndr_model_gap_db | 0.5799 (at most 1.5) | tt | met |
+| goal r2_sndr_gap_db | 0 (at most 0.5) | tt | met |
+| goal model_gap_ss_cold_db | 0 (at most 1.5) | ss_cold | met |
+| goal model_gap_ss_hot_db | 0.2022 (at most 1.5) | ss_hot | met |
 
 The sndr record at each corner (row sndr_corners, at least 47 dB), with the same run's other
 figures, is given below.
 
 | corner | SNDR (dB) | SFDR (dB) | ENOB | HD3 (dBc, budget -52) | plate excursion (mV) | dc_fit_err (LSB) | gain error (%) | C_T (Cu) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 48.35 | 55.34 | 7.74 | -62.4 | 476 | 0.94 | 0.05 | 255.40 |
-| ss_cold | 47.80 | 49.73 | 7.65 | -49.7 | 462 | 0.00 | -0.00 | 255.22 |
-| ss_hot | 48.50 | 50.31 | 7.76 | -50.3 | 440 | 0.00 | -0.00 | 255.33 |
-| ff_cold | 51.18 | 56.64 | 8.21 | -58.9 | 496 | 0.77 | 0.82 | 255.60 |
-| ff_hot | 49.97 | 55.93 | 8.01 | -59.7 | 497 | 0.79 | 0.82 | 255.71 |
+| tt | 47.03 | 53.09 | 7.52 | -65.3 | 473 | 0.89 | 0.13 | 255.40 |
+| ss_cold | 47.26 | 49.05 | 7.56 | -49.0 | 459 | 0.00 | -0.00 | 255.22 |
+| ss_hot | 48.80 | 52.32 | 7.81 | -52.3 | 441 | 0.00 | -0.00 | 255.33 |
+| ff_cold | 49.78 | 56.11 | 7.98 | -59.3 | 492 | 0.81 | 0.62 | 255.60 |
+| ff_hot | 49.98 | 56.01 | 8.01 | -62.8 | 492 | 0.77 | 0.71 | 255.71 |
 
-Other figures of the same run: power 64.2 uW at tt (vdda 5.0, vddd 21.1, vref 38.1 uW); the quiet sndr record (no aggressor) 47.45 dB at tt; sampling instant 0.79 ns after the clock's falling edge at tt; comparator noise 0.57 mV at tt and 0.67 mV at ss_hot against the 0.85 mV injected. Every sndr record has 4 samples at code 0 or 255. The largest source resistance is in doc/rsource.md and the crossed corners in doc/crossings.md, each with its own run.
+Other figures of the same run: power 73.2 uW at tt (vdda 4.6, vddd 30.4, vref 38.1 uW); the quiet sndr record (no aggressor) 47.03 dB at tt; sampling instant 1.01 ns after the clock's falling edge at tt; comparator noise 0.57 mV at tt and 0.67 mV at ss_hot against the 0.85 mV injected. Every sndr record has 4 samples at code 0 or 255. The largest source resistance is in doc/rsource.md and the crossed corners in doc/crossings.md, each with its own run.
 
 ## 2. Commands
 
     make tran                      # the main job: the whole converter at tt, the logic in d_cosim,
                                    # the aggressor running; prints its 32 codes and 32-point SNDR
     make tran CORNER=ss TEMP=0 VDD=1.62
+    make fft N=4096 [CORNER=tt]    # the real-number model in Icarus: SNDR, SFDR, ENOB, the ripple
+                                   # spur, and the spectrum's PNG in build/fft/CORNER
     make test                      # what CI runs: pytest, the RTL bench, the sign-off
 
 Both set themselves up on a fresh machine: the Python packages (requirements.txt), the cosim
@@ -99,7 +115,8 @@ The other targets are listed in the table below.
 | target | what it does |
 |---|---|
 | `make tables`, `make size` | gm/ID, switch, driver and inverter tables from ngspice at tt, ss and ff; spice/sizes.spice from them and the array's extraction |
-| `make cosim`, `make rtl-test`, `make synth` | the SAR logic as a d_cosim library (Verilator), its RTL bench (Icarus), its synthesis (Yosys, OpenSTA) |
+| `make cosim`, `make rtl-test`, `make synth` | the SAR logic as a d_cosim library (Verilator), its RTL bench (Icarus), its synthesis alone (Yosys, OpenSTA) |
+| `make flow` | the SAR logic through the stock OpenROAD flow (slow and fast corners, 5 % derate); writes the routed netlist to spice/sar_logic_cells.spice |
 | `make array`, `make pex` | the drawn CDAC's GDS and Magic's DRC; the netgen match and capacitance-only extraction through `signoff extract`, with C_T and the bit weights at tt |
 | `make crossings` | the blocks' short benches at the crossed corners, written to doc/crossings.md (outside CI) |
 | `make rsource` | the largest source resistance at the slow corners, written to doc/rsource.md (outside CI) |
@@ -111,8 +128,9 @@ by `python3 layout/plot.py` (it needs KLayout's Python module).
 ## 3. Tools it needs
 
 ngspice 45 (with XSPICE d_cosim and `ngspice vlnggen`), Verilator, Icarus Verilog, Yosys (with
-read_slang), OpenSTA, Magic and netgen, Python 3 with numpy, pytest and gdstk, the sky130A kit under
-PDK_ROOT (sky130_fd_pr, sky130_fd_sc_hd), and `signoff`, the project's sign-off command. `signoff
+read_slang), OpenROAD and its stock flow under FLOW_HOME, OpenSTA, Magic and netgen, Python 3 with
+numpy, pytest, gdstk and matplotlib, the sky130A kit under PDK_ROOT (sky130_fd_pr, sky130_fd_sc_hd),
+and `signoff`, the project's sign-off command. `signoff
 run signoff/scarp_telem.toml` judges every row of the specification against the locked limits and
 ends with one verdict line, and `signoff run signoff/cdac.toml` judges the drawn array alone. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -122,14 +140,20 @@ signoff/pending, the open items that CI prints.
 
 - `spice/`: the blocks, one a file (tgate, cdac, dac_driver, strongarm, sr_latch, clock_buffer,
   decap), the analog top sar_core, the product top scarp_telem, the generated size include and the
-  synthesised logic.
-- `rtl/`: the SAR logic and its one-vector wrapper for d_cosim. `flow/`: its synthesis.
+  routed logic.
+- `rtl/`: the SAR logic and its one-vector wrapper for d_cosim. `flow/`: its synthesis and its
+  OpenROAD flow.
+- `model/`: the real-number model of sar_core, its record bench and the model bench's driver and
+  block decks.
 - `layout/`: the CDAC's generator (gdstk), its DRC script and the PNG plot.
 - `benches/`: plain ngspice decks, one a row or finding, with the specification's test equipment
   (package, aggressor, the system frame) and their post scripts.
-- `scarp/`: the measurement code (coherent FFT, code density, best-fit line), tested in `tests/`.
+- `scarp/`: the measurement code (coherent FFT, code density, best-fit line), tested in `tests/`;
+  `tests/logic/` holds the logic's bench around the model.
 - `signoff/`: the sign-off configurations (the converter, the array alone, the crossed corners),
   the locked limits and the pending list.
-- `tools/`: the sizing flow, the CDAC schematic generator and the crossings and rsource runners.
-- `doc/`: failures.md (each design failure, its cause and fix), design_review.rst (each review
-  finding, its fix and the run that covers it), crossings.md, rsource.md and cdac_layout.png.
+- `tools/`: the sizing flow, the CDAC schematic generator, the crossings and rsource runners, the
+  noise draws' generator and the datasheet's tables and plots.
+- `doc/`: datasheet.md, failures.md (each design failure, its cause and fix), design_review.rst
+  (each review finding, its fix and the run that covers it), crossings.md, rsource.md and the PNG
+  plots.

@@ -1,7 +1,7 @@
 # scarp-telem: 8-bit 2 MS/s differential SAR ADC on SKY130
 
 Datasheet of the IP as built. Every figure names the run that made it. The sign-off figures are
-from the CI run of @RUN@ (`bash .ci/run` on a clean clone, `signoff run signoff/scarp_telem.toml`),
+from the CI run of 171c63c (`bash .ci/run` on a clean clone, `signoff run signoff/scarp_telem.toml`),
 called "the CI run" below.
 
 ## 1. Description
@@ -15,7 +15,7 @@ latch with an SR latch decides each bit, and synchronous SAR logic runs one samp
 bit cycles in each ten-cycle conversion at 20 MHz.
 
 Full scale is 2.4 V differential peak to peak from a 1.2 V reference, so 1 LSB is 9.375 mV. Codes
-are offset binary: 0 is -1.2 V, 255 is +1.2 V, and the 127/128 transition sits at 0 V. There is no
+are offset binary, with 0 at -1.2 V, 255 at +1.2 V and the 127/128 transition at 0 V. There is no
 trim. The design has no feedback amplifier and no self-biased block (the comparator is clocked, the
 switches and drivers are static CMOS), so no stability or start-up run applies.
 
@@ -23,14 +23,14 @@ The main figures are listed below, at the typical corner unless a corner is name
 
 | quantity | value | run |
 |---|---|---|
-| SNDR, 32-point record at 7/32 fs, aggressor running | @SNDR_TT@ dB (limit 46) | CI run, row sndr |
-| SNDR at every corner, same record | @SNDR_MIN@ to @SNDR_MAX@ dB (limit 47) | CI run, row sndr_corners |
-| DNL, INL (model, 30 mismatch samples) | @DNL@ LSB, @INL@ LSB | CI run, rows model_dnl, model_inl |
-| supply-ripple spur (model, 5 samples a corner) | @SPUR@ dB below full scale (limit 55) | CI run, row model_spur |
-| power at 2 MS/s | @POWER@ uW (limit 250) | CI run, row power |
-| untrimmed offset (30 mismatch samples) | @OFFSET@ LSB worst (limit 2) | CI run, row offset |
+| SNDR, 32-point record at 7/32 fs, aggressor running | 47.03 dB (limit 46) | CI run, row sndr |
+| SNDR at every corner, same record | 47.03 to 49.98 dB (limit 47) | CI run, row sndr_corners |
+| DNL, INL (model, 30 mismatch samples) | 0.20 LSB, 0.23 LSB | CI run, rows model_dnl, model_inl |
+| supply-ripple spur (model, 5 samples a corner) | 79.5 dB below full scale (limit 55) | CI run, row model_spur |
+| power at 2 MS/s | 73.2 uW (limit 250) | CI run, row power |
+| untrimmed offset (30 mismatch samples) | 1.06 LSB worst (limit 2) | CI run, row offset |
 | input common-mode range | 0.7 to 1.0 V | CI run, rows cm_fit and cm_over |
-| largest source resistance | @RSOURCE@ | doc/rsource.md (`make rsource`) |
+| largest source resistance | 1410 Ohm (ss_hot) | doc/rsource.md (`make rsource`) |
 
 ## 2. Block diagram
 
@@ -80,11 +80,11 @@ The product top's pins are listed in the table below.
 
 ## 4. Operation and timing
 
-A conversion takes ten clock periods (500 ns): SAMPLE, B7 to B0 and DONE. All registers change on
+A conversion takes ten clock periods (500 ns), the states SAMPLE, B7 to B0 and DONE. All registers change on
 the falling edge of clk, and the comparator decides while clk is high, so each strobe comes half a
 cycle (25 ns) after the DAC update that it judges. The switches track through DONE and SAMPLE
 (about 95 ns) and open after the falling edge that leaves SAMPLE; the sampling instant is
-@TSAMPLE@ ns after that edge at tt (CI run, row r6_sample_delay). In each bit state the trial bit
+1.01 ns after that edge at tt (CI run, row r6_sample_delay). In each bit state the trial bit
 is set on both sides, the strobe decides it, and the next falling edge keeps it (the bit's
 complement on the P side, the bit on the N side) and sets the next trial. At the falling edge that
 enters DONE, dout loads and valid rises for one period; dout then holds for the whole next
@@ -101,18 +101,21 @@ Timing of the logic is listed in the table below, from the OpenROAD flow's route
 |---|---|
 | cmp valid after the rising edge (budget of the SDC) | 5 ns at the slow corner |
 | DAC outputs due after the falling edge | 2 ns |
-| worst setup slack, slow and fast corners | @SETUP@ ns |
-| worst hold slack, slow and fast corners | @HOLD@ ns |
-| route violations | @ROUTE@ |
+| worst setup slack, slow and fast corners | 0.164 ns |
+| worst hold slack, slow and fast corners | 0.167 ns |
+| route violations | 0 |
 
 ## 5. Electrical characteristics
 
-Conditions are those of the specification's benches. Both supplies and the reference reach the die
-through a package of 0.1 Ohm and 1 nH a pin with a 1 pF pad; a block of 128 sky130_fd_sc_hd
-inverters toggles at 13.1 MHz on vddd where a row names the aggressor; the inputs and the clock
-come through 50 Ohm; the five corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V,
-105 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 105 C), with the kit's high passives at ss and
-low at ff.
+The conditions are those of the specification's benches, listed below.
+
+- Both supplies and the reference reach the die through a package of 0.1 Ohm and 1 nH a pin with
+  a 1 pF pad.
+- Where a row names the aggressor, a block of 128 sky130_fd_sc_hd inverters toggles at 13.1 MHz
+  on vddd.
+- The inputs and the clock come through 50 Ohm.
+- The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 105 C), ff_cold
+  (1.98 V, 0 C) and ff_hot (1.98 V, 105 C), with the kit's high passives at ss and low at ff.
 
 The view names what was simulated. "Transistors, extracted array" is every block at transistor
 level with estimated wire loads, the array as its capacitance-only extraction from the drawn GDS.
@@ -122,6 +125,94 @@ CI run is listed in the table below. A row with a statistic is judged over misma
 others are single runs.
 
 <!-- generated: rows -->
+Generated by tools/datasheet_tables.py from the CI run of 171c63c.
+
+| row | where | limit | figure | margin | view |
+|---|---|---|---|---|---|
+| dc_fit_err | tt | at most 1 LSB | 0.8915 | 0.108 | transistors, extracted array |
+| dc_fit_err | ss_cold | at most 1 LSB | 0.0002675 | 1 | transistors, extracted array |
+| dc_fit_err | ss_hot | at most 1 LSB | 0.0002675 | 1 | transistors, extracted array |
+| dc_fit_err | ff_cold | at most 1 LSB | 0.8068 | 0.193 | transistors, extracted array |
+| dc_fit_err | ff_hot | at most 1 LSB | 0.7705 | 0.229 | transistors, extracted array |
+| dc_gain_err | tt | -5 to 5 % | 0.1285 | 4.87 | transistors, extracted array |
+| dc_gain_err | ss_cold | -5 to 5 % | -3.519e-05 | 5 | transistors, extracted array |
+| dc_gain_err | ss_hot | -5 to 5 % | -3.519e-05 | 5 | transistors, extracted array |
+| dc_gain_err | ff_cold | -5 to 5 % | 0.6208 | 4.38 | transistors, extracted array |
+| dc_gain_err | ff_hot | -5 to 5 % | 0.7079 | 4.29 | transistors, extracted array |
+| sndr | tt | at least 46 dB | 47.03 | 1.03 | transistors, extracted array |
+| ripple_shift | tt | at most 1 LSB | 0 | 1 | transistors, extracted array |
+| ripple_shift | ss_cold | at most 1 LSB | 0 | 1 | transistors, extracted array |
+| ripple_shift | ss_hot | at most 1 LSB | 0 | 1 | transistors, extracted array |
+| ripple_shift | ff_cold | at most 1 LSB | 0 | 1 | transistors, extracted array |
+| ripple_shift | ff_hot | at most 1 LSB | 0 | 1 | transistors, extracted array |
+| settle_err | ss_cold | at most 0.25 LSB | 0.005333 | 0.245 | transistors, extracted array |
+| settle_err | ss_hot | at most 0.25 LSB | 0.02636 | 0.224 | transistors, extracted array |
+| power | tt | at most 250 uW | 73.17 | 177 | transistors, extracted array |
+| offset | tt | at most 2 LSB | 1.062 (worst of 30 samples) | 0.938 | transistors, extracted array |
+| logic_bench | tt | at most 0 failures | 0 | 0 | RTL and model |
+| flow_violations | tt | at most 0 violations | 0 | 0 | routed logic |
+| flow_setup_slack | tt | at least 0 ns | 0.164 | 0.164 | routed logic |
+| flow_hold_slack | tt | at least 0 ns | 0.167 | 0.167 | routed logic |
+| model_dnl | tt | at most 0.5 LSB | 0.2026 (worst of 30 samples) | 0.297 | model, extracted array |
+| model_inl | tt | at most 0.75 LSB | 0.2345 (worst of 30 samples) | 0.516 | model, extracted array |
+| model_missing | tt | at most 0 codes | 0 (worst of 30 samples) | 0 | model, extracted array |
+| model_spur | tt | at least 55 dB | 79.51 (worst of 5 samples) | 24.5 | model, extracted array |
+| model_spur | ss_cold | at least 55 dB | 83.52 (worst of 5 samples) | 28.5 | model, extracted array |
+| model_spur | ss_hot | at least 55 dB | 85.46 (worst of 5 samples) | 30.5 | model, extracted array |
+| model_spur | ff_cold | at least 55 dB | 79.74 (worst of 5 samples) | 24.7 | model, extracted array |
+| model_spur | ff_hot | at least 55 dB | 84.11 (worst of 5 samples) | 29.1 | model, extracted array |
+| model_sndr_slow | ss_cold | at least 47 dB | 49.28 | 2.28 | model, extracted array |
+| model_sndr_slow | ss_hot | at least 47 dB | 49.05 | 2.05 | model, extracted array |
+| model_sndr32 | tt | printed dB | 47.61 |  | model, extracted array |
+| rtl_failures | tt | at most 0 failures | 0 | 0 | RTL |
+| cosim_failures | tt | at most 0 failures | 0 | 0 | RTL, ideal analog |
+| aggressor_form | tt | at most 1 % | 0 | 1 | kit cells |
+| r1_top_plate | tt | at most 256 Cu | 255.4 | 0.598 | transistors, extracted array |
+| r1_top_plate | ss_cold | at most 256 Cu | 255.2 | 0.778 | transistors, extracted array |
+| r1_top_plate | ss_hot | at most 256 Cu | 255.3 | 0.669 | transistors, extracted array |
+| r1_top_plate | ff_cold | at most 256 Cu | 255.6 | 0.399 | transistors, extracted array |
+| r1_top_plate | ff_hot | at most 256 Cu | 255.7 | 0.293 | transistors, extracted array |
+| r2_quiet_sndr | tt | printed dB | 47.03 |  | transistors, extracted array |
+| r2_code244 | tt | at most 1 LSB | 1 | 0 | transistors, extracted array |
+| r3_comparator_noise | tt | at most 0.85 mV | 0.5663 | 0.284 | schematic |
+| r3_comparator_noise_hot | ss_hot | at most 0.85 mV | 0.673 | 0.177 | schematic |
+| cmp_decision | ss_cold | at most 5 ns | 1.79 | 3.21 | schematic |
+| cmp_decision | ss_hot | at most 5 ns | 1.704 | 3.3 | schematic |
+| r4_bit_weights | tt | at most 0.1 % | 0.02459 | 0.0754 | extracted array |
+| r4_bit_weights | ss_cold | at most 0.1 % | 0.02103 | 0.079 | extracted array |
+| r4_bit_weights | ss_hot | at most 0.1 % | 0.02103 | 0.079 | extracted array |
+| r4_bit_weights | ff_cold | at most 0.1 % | 0.02895 | 0.0711 | extracted array |
+| r4_bit_weights | ff_hot | at most 0.1 % | 0.02895 | 0.0711 | extracted array |
+| cdac_unit_sigma | tt | at most 1 % | 0.1113 (sigma over 30 samples) | 0.889 | extracted array |
+| cdac_dnl_mid | tt | -0.5 to 0.5 LSB | -0.03097 (3sigma over 30 samples) | 0.469 | extracted array |
+| r5_switch_ron | ss_cold | at most 2000 Ohm | 1111 | 889 | schematic |
+| r5_switch_ron | ss_hot | at most 2000 Ohm | 809.3 | 1.19e+03 | schematic |
+| r5_switch_leak | ff_hot | at most 2 nA | 0.05054 | 1.95 | schematic |
+| r5_switch_leak | ss_hot | at most 2 nA | 1.236 | 0.764 | schematic |
+| r6_sample_delay | tt | printed ns | 1.013 |  | transistors, extracted array |
+| dac_tau | ss_cold | at most 3 ns | 1.835 | 1.17 | transistors, extracted array |
+| dac_tau | ss_hot | at most 3 ns | 1.763 | 1.24 | transistors, extracted array |
+| sndr_corners | tt | at least 47 dB | 47.03 | 0.0265 | transistors, extracted array |
+| sndr_corners | ss_cold | at least 47 dB | 47.26 | 0.258 | transistors, extracted array |
+| sndr_corners | ss_hot | at least 47 dB | 48.8 | 1.8 | transistors, extracted array |
+| sndr_corners | ff_cold | at least 47 dB | 49.78 | 2.78 | transistors, extracted array |
+| sndr_corners | ff_hot | at least 47 dB | 49.98 | 2.98 | transistors, extracted array |
+| plate_range | tt | at most 100 mV | 472.8 | -373 | transistors, extracted array |
+| plate_range | ss_cold | at most 100 mV | 459 | -359 | transistors, extracted array |
+| plate_range | ss_hot | at most 100 mV | 441 | -341 | transistors, extracted array |
+| plate_range | ff_cold | at most 100 mV | 491.9 | -392 | transistors, extracted array |
+| plate_range | ff_hot | at most 100 mV | 491.6 | -392 | transistors, extracted array |
+| cm_fit | ss_cold | at most 1 LSB | 0.0001527 | 1 | transistors, extracted array |
+| cm_fit | ss_hot | at most 1 LSB | 0.0001527 | 1 | transistors, extracted array |
+| cm_fit | ff_hot | at most 1 LSB | 0.5875 | 0.412 | transistors, extracted array |
+| cm_over | ss_cold | at most 0 conversions | 0 | 0 | transistors, extracted array |
+| cm_over | ss_hot | at most 0 conversions | 0 | 0 | transistors, extracted array |
+| cm_over | ff_hot | at most 0 conversions | 0 | 0 | transistors, extracted array |
+| model_dnl_tt | tt | at most 0.5 LSB | 0.1309 | 0.369 | model, extracted array |
+| sndr_ss_cold | ss_cold | printed dB | 47.26 |  | transistors, extracted array |
+| sndr_ss_hot | ss_hot | printed dB | 48.8 |  | transistors, extracted array |
+| model_sndr32_ss_cold | ss_cold | printed dB | 47.26 |  | model, extracted array |
+| model_sndr32_ss_hot | ss_hot | printed dB | 49 |  | model, extracted array |
 <!-- end: rows -->
 
 The SNDR at every corner is plotted below for the transistors and, at the corners where the
@@ -136,32 +227,35 @@ model's agreement is judged, for the model on the same record.
 Supply and reference bounce reach both sides of the array alike, so they appear as common mode
 and the comparator rejects them. The runs that show it are listed below.
 
-- ripple_shift: 100 mV peak to peak of 1 MHz ripple on both supplies, with the aggressor running,
-  moves the mid-scale code by at most @RIPPLE@ LSB at every corner (limit 1 LSB).
-- The aggressor rows: the sndr record gives @SNDR_TT@ dB with the aggressor and @SNDR_QUIET@ dB
+- ripple_shift: with 100 mV peak to peak of 1 MHz ripple on both supplies and the aggressor
+  running, the mid-scale code moves by 0 LSB at most over 32 conversions at every corner
+  (limit 1 LSB).
+- The aggressor rows: the sndr record gives 47.03 dB with the aggressor and 47.03 dB
   without it, at the same noise draws (goal r2_sndr_gap_db, at most 0.5 dB), and 32 conversions at
-  the centre of code 244 with the aggressor stay within @CODE244@ code (row r2_code244).
-- The spur: in the model, 50 mV of ripple at 199/4096 fs leaves a spur @SPUR@ dB or more below full
+  the centre of code 244 with the aggressor stay within 1 code (row r2_code244).
+- The spur: in the model, 50 mV of ripple at 199/4096 fs leaves a spur 79.5 dB or more below full
   scale over five mismatch samples at every corner (row model_spur, limit 55 dB). Without mismatch
   the symmetric circuit shows none; the spur comes from the mismatch of the comparator's offset
   with supply and of the top plates' coupling to vdda.
 
 ### 6.2 Unit capacitor sized from mismatch
 
-The unit is 3 x 3 um of cap_mim_m3_1, about 21.5 fF. Over 30 mismatch samples of the array, the
-unit's sigma is @UNIT_SIGMA@ % (row cdac_unit_sigma, budget 1 %), and the mid-scale DNL from the
-array's bit weights is within @DNL_MID@ LSB at three sigma (row cdac_dnl_mid, limit 0.5 LSB). kT/C
-on the 5.5 pF of each top plate is 27 uV at 27 C (0.003 LSB, from the model bench's measured C_T),
-about a fiftieth of the mismatch term, so the unit is set by matching and by the range budget
-(C_T at most 256 Cu, row r1_top_plate: @CT@ Cu worst), not by noise.
+The unit is 3 x 3 um of cap_mim_m3_1, about 21.5 fF. kT/C does not set it. On the 5.5 pF of each
+top plate kT/C is 27 uV at 27 C (0.003 LSB, from the model bench's measured C_T), and an array
+sized for 0.1 LSB of kT/C noise alone would hold about 10 fF a side (0.04 fF a unit), far below
+the kit's smallest MIM unit. Matching sets it instead. Over 30 mismatch samples of the array the
+unit's sigma is 0.11 % (row cdac_unit_sigma, budget 1 %), and the mid-scale DNL from the
+array's bit weights is within 0.031 LSB at three sigma (row cdac_dnl_mid, limit 0.5 LSB). The
+range budget then keeps the unit large against the top plate's fixed parasitic of about 11 fF
+(C_T at most 256 Cu, row r1_top_plate, 255.71 Cu worst).
 
 ### 6.3 Strobe half a cycle after each DAC update
 
 The DAC moves at the falling edge and the comparator decides at the next rising edge, 25 ns later.
-On the extracted array with its drivers and the package, the top plate is within @SETTLE@ LSB of its
+On the extracted array with its drivers and the package, the top plate is within 0.026 LSB of its
 settled value at every strobe at the slow corners (row settle_err, limit 0.25 LSB), and bit 7's
-driver settles with a time constant of @TAU@ ns at most (row dac_tau, limit 3 ns), so the strobe
-waits more than @TAUS@ time constants. The errors at each strobe at ss_cold are plotted below.
+driver settles with a time constant of 1.83 ns at most (row dac_tau, limit 3 ns), so the strobe
+waits more than 13 time constants. The errors at each strobe at ss_cold are plotted below.
 
 ![Settling at ss_cold](fig_settle.png)
 
@@ -182,11 +276,11 @@ it converts in Icarus. Its equations are listed below.
   with the system benches' declared noise sigma, at each strobe.
 
 model/bench.py simulates the blocks at the run's corner and mismatch sample (model/decks), writes
-the parameters and runs four records: code density (10240 points), the 4096-point SNDR and ripple
-records, and the sndr bench's 32-point record with the transistor benches' noise draws. `make fft
-N=4096 CORNER=tt` runs it at one corner. On the 32-point record the model gives @M32_TT@ dB at tt
-against the transistors' @SNDR_TT@ dB (goal sndr_model_gap_db, at most 1.5 dB), @M32_SSC@ dB at
-ss_cold against @SNDR_SSC@ dB and @M32_SSH@ dB at ss_hot against @SNDR_SSH@ dB (the project's goals
+the parameters and runs four records, which are code density (10240 points), the 4096-point SNDR
+and ripple records, and the sndr bench's 32-point record with the transistor benches' noise draws. `make fft
+N=4096 CORNER=tt` runs it at one corner. On the 32-point record the model gives 47.61 dB at tt
+against the transistors' 47.03 dB (goal sndr_model_gap_db, at most 1.5 dB), 47.26 dB at
+ss_cold against 47.26 dB and 49.00 dB at ss_hot against 48.80 dB (the project's goals
 model_gap_ss_cold_db and model_gap_ss_hot_db). Its spectrum and its code density at tt are plotted
 below.
 
@@ -197,23 +291,38 @@ below.
 ## 8. Input network, power and area
 
 The input common-mode range is 0.7 to 1.0 V. At 0.7 and 1.0 V every code converts within
-@CMFIT@ LSB of one line and over-range inputs read 0 or 255 at ss_cold, ss_hot and ff_hot (rows
+0.59 LSB of one line and over-range inputs read 0 or 255 at ss_cold, ss_hot and ff_hot (rows
 cm_fit and cm_over); tt and ff_cold are in doc/crossings.md. Above 1.0 V the open switch's PMOS
-leaks at 1.62 V. The source must be at most @RSOURCE@ (doc/rsource.md, `make rsource`).
+leaks at 1.62 V. The source resistance on each input pin must be at most 1410 Ohm (ss_hot)
+(doc/rsource.md, `make rsource`).
 
 Power at 2 MS/s at tt is given by supply in the table below (CI run, row power). The SAR logic is
 its routed netlist at transistor level.
 
 | supply | what it feeds | power |
 |---|---|---|
-| vref | the DAC (bottom plates) | @P_VREF@ uW |
-| vdda | comparator, latch, clock buffer, switches' gates | @P_VDDA@ uW |
-| vddd | SAR logic, its clock tree and port buffers | @P_VDDD@ uW |
-| total | | @POWER@ uW |
+| vref | the DAC (bottom plates) | 38.1 uW |
+| vdda | comparator, latch, clock buffer, switches' gates | 4.6 uW |
+| vddd | SAR logic, its clock tree and port buffers | 30.4 uW |
+| total | | 73.2 uW |
 
-The area of each block is listed in the table below.
+The area of each block is listed in the table below. The array and the logic are given by their
+drawn outlines; the other blocks are not drawn, so their devices' gate area is given instead.
 
 <!-- generated: area -->
+Generated by tools/datasheet_tables.py from the netlists and the drawn array.
+
+| block | area | how it is counted |
+|---|---|---|
+| tgate (x2) | 19 um^2 | device W x L, schematic |
+| clock_buffer | 6 um^2 | device W x L, schematic |
+| strongarm | 9 um^2 | device W x L, schematic |
+| sr_latch | 2 um^2 | device W x L, schematic |
+| dac_driver (x2) | 17 um^2 | device W x L, schematic |
+| input capacitors | 512 um^2 | two 16 x 16 um MIM units (spice/sar_core.spice) |
+| cdac | 146.5 x 123.0 um = 18 030 um^2 | drawn (layout/cdac.py, make array) |
+| decap (x2, vdda and vddd) | 2 x 50477 um^2 | MOS gate W x L, schematic (not drawn) |
+| sar_logic | 60 x 60 um = 3 600 um^2 (cells 1 448 um^2) | routed die of the OpenROAD flow (make flow) |
 <!-- end: area -->
 
 The drawn array is shown below (doc/cdac_layout.png, layout/plot.py).
@@ -223,6 +332,6 @@ The drawn array is shown below (doc/cdac_layout.png, layout/plot.py).
 ## 9. Open items
 
 The items that the CI run leaves open are listed in signoff/pending, with their reasons. The rows
-that are not met are plate_range (the bottom plates pass the reference by up to @PLATE@ mV during
+that are not met are plate_range (the bottom plates pass the reference by up to 492 mV during
 the conversion's own switching, against 100 mV) and the switch's leakage at two crossed corners
 outside the sign-off's (doc/crossings.md).

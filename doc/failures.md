@@ -204,6 +204,15 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   break-before-make pre-drivers, equal rise and fall, and final devices sized for the hold. Not
   built: the row stays in signoff/pending with its best figure until the whole specification is
   built.
+- **plate_range, a fourth try once the specification was built** (a scratch copy of the sndr
+  bench's tt deck cut to its first 3.2 us, 408 mV as built): each bit got a pre-driver on
+  vref/vrefn, a shared inverter and two gate drivers with a fast turn-off and a slow turn-on
+  (0.42 / 1 um devices), so that the final PMOS and NMOS break before they make and the plate
+  moves slowly; the final NMOS three times wider for its 1.2 V gate drive. It gave 528 mV, the
+  largest at the edge into DONE and at the reset: between the fast turn-off and the slow turn-on
+  a switching plate floats, and it follows the open top plate freely. Not adopted. A slow edge
+  with the plate never floating needs current-limited drive on both devices (a slew-rate control
+  rather than a delay), which was not built.
 
 ## Real-number model and its bench
 
