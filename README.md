@@ -123,7 +123,9 @@ The other targets are listed in the table below.
 
 One bench runs at one corner with `signoff sim signoff/scarp_telem.toml BENCH --corner C [--at
 temp=T] [--at vdd=V] -j 1 --out DIR`. The layout's PNG, doc/cdac_layout.png, is drawn from the GDS
-by `python3 layout/plot.py` (it needs KLayout's Python module).
+by `python3 layout/plot.py` (it needs KLayout's Python module). The datasheet's generated tables and
+its other plots come from a finished sign-off run: `python3 tools/datasheet_tables.py --run
+build/signoff/scarp_telem --name "CI run of COMMIT"` and `python3 tools/figures.py`.
 
 ## 3. Tools it needs
 
