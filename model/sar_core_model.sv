@@ -17,7 +17,7 @@ module sar_core_model (
 
   // ---- parameters -----------------------------------------------------------------------------
   localparam int LEVELS = 13;     // tracking table, 0.3 .. 1.5 V
-  localparam int DRAWS  = 65536;
+  localparam int DRAWS  = 131072;  // draws for 13000 conversions
   // The inputs are piecewise linear between updates; one not updated for HELD ns is a held level
   // (a step), not a slope.
   localparam real HELD  = 20.0;
@@ -288,6 +288,7 @@ module sar_core_model (
     dac_p     = moving_p * $exp(-($realtime - t_moved) / tau_dac);
     dac_n     = moving_n * $exp(-($realtime - t_moved) / tau_dac);
     hold_index = hold_index + 1;
+    if (hold_index >= DRAWS) $fatal(1, "sar_core_model: more conversions than the %0d kT/C draws", DRAWS);
     tracking   = 1'b0;
   end
 
@@ -300,6 +301,7 @@ module sar_core_model (
     integer draw;
     draw = strobe_index;
     strobe_index = strobe_index + 1;
+    if (draw >= DRAWS) $fatal(1, "sar_core_model: more strobes than the %0d noise draws", DRAWS);
     if (!sample && !tracking) begin
       diff     = top_now(0) - top_now(1) + sigma_nz * nz[draw];
       offset   = vos + vos_slope * (vdda - vdd_nom);

@@ -263,4 +263,8 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   gives 46.43 dB at tt, over the row's 46 dB, though C_T passes 256 Cu (r1_top_plate fails at
   256.9 Cu); the drivers' low side on die vss (R2) gives 46.63 dB (CI run of 080806a, faults).
   Both stay planted and are listed as misses in signoff/pending.
-
+- **The model's comparator noise ran out in the density record.** The model held 65536 draws, one
+  a clock, and the density record of 10240 conversions strobes 102400 times; past the last draw
+  SystemVerilog reads 0, so the last third of the record had no noise and nothing said so. Found
+  by reading the model after the CI run of 171c63c. Fix: 131072 draws, and the model stops with an
+  error past them. model_dnl at tt moved from 0.203 to 0.237 LSB (30 samples, `signoff sim`).
