@@ -241,8 +241,9 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   within a few mV of the flip moved with the step: the same trials gave offsets of 3.5 and
   -0.06 mV at 0.1 and 0.5 ns. Fix: a bisection of 9 trials at each supply level, each trial a run
   of its own from the operating point (a first strobe 30 mV low, then the trial) at 0.1 ns steps;
-  the three samples then gave slopes under 1 mV/V and spurs of 80 to 94 dB. The transistor
-  benches were not rerun at a finer step.
+  the three samples then gave slopes under 1 mV/V and spurs of 80 to 94 dB. The sndr bench's tt
+  deck of the CI run of 7c5861d, rerun with a 0.2 ns largest step against its 1 ns, gave the same
+  32 codes (47.03 dB); the other system benches were not rerun at a finer step.
 - **The bench stopped on the planted array slip**: it required 16 hits in every inner code, and a
   code narrowed by the slip had 13. That mixed the record's design with its result. Fix: the
   record is sized so that a code of nominal width at mid-scale gets 16 hits or more (25 with
