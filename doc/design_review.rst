@@ -144,7 +144,8 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
        faster; a model run takes about 25 CPU-seconds; sweeps are make targets (crossings,
        rsource, fft)
      - the CI run's time and CPU total (README)
-     - 94.3 CPU-minutes and 15 min 0 s on 8 cores
+     - 112.3 CPU-minutes and 17 min 31 s on 8 cores (94.1 and 14 min 48 s for the run of 7c5861d,
+       whose benches differ only in the model's noise draws)
    * - The plan's third step: the model, the logic's bench around it and the logic's flow
      - serious
      - model/ (real-number model, its bench and block decks), tests/logic (the logic around the

@@ -24,9 +24,9 @@ SystemVerilog (ten 20 MHz cycles a conversion). The input common-mode range is 0
 
 ## 1. Results
 
-Every figure below is from one run: `bash .ci/run` on a clean clone of commit 171c63c with an
-empty HOME, 2026-12-25 (`signoff run signoff/scarp_telem.toml`, verdict SIGNOFF OPEN; 15 min 0 s on 8
-cores, 94.3 CPU-minutes in all). The array is its capacitance-only extraction in every bench; the
+Every figure below is from one run: `bash .ci/run` on a clean clone of commit b108877 with an
+empty HOME, 2026-12-25 (`signoff run signoff/scarp_telem.toml`, verdict SIGNOFF OPEN; 17 min 31 s on 8
+cores, 112.3 CPU-minutes in all). The array is its capacitance-only extraction in every bench; the
 other blocks are their schematics with estimated wire loads, and the power bench runs the routed
 logic at transistor level. The model rows are the real-number model's, its parameters from the same
 corner's and sample's block simulations. The datasheet, doc/datasheet.md, gives every row at every
@@ -46,8 +46,8 @@ The specification's rows and the project's own rows are listed with the worst fi
 | flow_violations (at most 0 violations) | 0 violations | tt | met |
 | flow_setup_slack (at least 0 ns) | 0.164 ns | tt | met |
 | flow_hold_slack (at least 0 ns) | 0.167 ns | tt | met |
-| model_dnl (at most 0.5 LSB) | 0.202601 LSB | tt sample 10, 30 values from 0.12129 to 0.2026 | met |
-| model_inl (at most 0.75 LSB) | 0.234499 LSB | tt sample 16, 30 values from 0.14405 to 0.2345 | met |
+| model_dnl (at most 0.5 LSB) | 0.23728 LSB | tt sample 16, 30 values from 0.14475 to 0.23728 | met |
+| model_inl (at most 0.75 LSB) | 0.241065 LSB | tt sample 13, 30 values from 0.15624 to 0.24107 | met |
 | model_missing (at most 0 codes) | 0 codes | tt sample 1, 30 values from 0 to 0 | met |
 | model_spur (at least 55 dB) | 79.5054 dB | tt sample 2, 25 values from 79.505 to 99.595 | met |
 | rtl_failures (at most 0 failures) | 0 failures | tt | met |
@@ -68,7 +68,7 @@ The specification's rows and the project's own rows are listed with the worst fi
 | plate_range (at most 100 mV) | 491.9468 mV | ff_cold, 5 values from 440.97 to 491.95, 5 outside | open (signoff/pending) |
 | cm_fit (at most 1 LSB) | 0.58752 LSB | ff_hot, 3 values from 0.00015271 to 0.58752 | met |
 | cm_over (at most 0 conversions) | 0 conversions | ss_cold, 3 values from 0 to 0 | met |
-| model_dnl_tt (at most 0.5 LSB) | 0.130902 LSB | tt | met |
+| model_dnl_tt (at most 0.5 LSB) | 0.15266 LSB | tt | met |
 | offset, stretch (at most 2 LSB) | 1.0625 LSB | tt sample 11, 30 values from 0.0625 to 1.0625 | met |
 | model_sndr_slow, stretch (at least 47 dB) | 49.0472 dB | ss_hot, 2 values from 49.047 to 49.278 | met |
 | model_sndr32, stretch (no limit) | 47.6064 dB | tt | printed |
