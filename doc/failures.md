@@ -213,6 +213,15 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   a switching plate floats, and it follows the open top plate freely. Not adopted. A slow edge
   with the plate never floating needs current-limited drive on both devices (a slew-rate control
   rather than a delay), which was not built.
+- **plate_range, a fifth try: slew control that never lets a plate float** (the same cut deck,
+  408 mV as built). Each bit got a weak inverter that always drives its plate, and the strong pair
+  of spice/sizes.spice joined only once the input had been steady for a delay (the strong PMOS
+  through OR(in, in delayed), the strong NMOS through AND(in, in delayed), on vref/vrefn). With
+  the weak inverter at a quarter of the strong pair and two delay inverters of L 4 um it gave
+  349 mV; longer delays (L 8 to 12 um) or weaker inverters gave 448 to 532 mV, the largest now
+  inside the conversion: in each step two plates switch at once in opposite directions, and a
+  switching plate held only by its weak inverter follows the other's step. The deck also ran
+  four times slower. Not adopted; the row stays out of reach with its four recorded attempts.
 
 ## Real-number model and its bench
 
