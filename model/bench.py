@@ -107,6 +107,16 @@ def pairs(path):
     return found
 
 
+def level_table(path, columns):
+    """The rows of a deck's whitespace table below its header line."""
+    if not path.exists():
+        fail(f"no {path.name} in {path.parent}")
+    rows = np.array([line.split() for line in path.read_text().splitlines()[1:] if line.strip()], dtype=float)
+    if rows.shape != (13, columns):
+        fail(f"{path.name}: 13 levels of {columns} columns expected, got {rows.tolist()}")
+    return rows
+
+
 def array(run):
     simulate(run, "array")
     got = pairs(run["dir"] / "array.txt")
@@ -118,13 +128,11 @@ def array(run):
 
 def track(run):
     simulate(run, "track")
-    rows = [line.split() for line in (run["dir"] / "track.txt").read_text().splitlines()[1:] if line.strip()]
-    table = np.array(rows, dtype=float)
-    if table.shape != (13, 3) or np.any(table[:, 1:] <= 0):
-        fail(f"track.txt: 13 levels of positive time constants expected, got {table.tolist()}")
-    rows = [line.split() for line in (run["dir"] / "inject.txt").read_text().splitlines()[1:] if line.strip()]
-    ramps = np.array(rows, dtype=float)
-    if ramps.shape != (13, 5) or np.any(np.abs(ramps[:, 1:]) > 0.05):
+    taus = level_table(run["dir"] / "track.txt", 3)
+    if np.any(taus[:, 1:] <= 0):
+        fail(f"track.txt: 13 levels of positive time constants expected, got {taus.tolist()}")
+    ramps = level_table(run["dir"] / "inject.txt", 5)
+    if np.any(np.abs(ramps[:, 1:]) > 0.05):
         fail(f"inject.txt: 13 levels of held errors under 50 mV expected, got {ramps.tolist()}")
     # e = inj + slope * delay on the two ramps of 0.5 V/us (0.5 mV/ns)
     slope = 0.5e-3
@@ -133,7 +141,7 @@ def track(run):
     settle = pairs(run["dir"] / "settle.txt")
     if not settle.get("tau_dac", 0) > 0 or not 0 < settle.get("t_se", 0) < 5:
         fail(f"settle.txt: no positive tau_dac or sample-to-en delay ({settle})")
-    return np.hstack([table, inj, delay]), settle
+    return np.hstack([taus, inj, delay]), settle
 
 
 def comparator(run):

@@ -182,13 +182,17 @@ module sar_core_model (
     return b - tau * s + (v0 - a + tau * s) * $exp(-h / tau);
   endfunction
 
+  // share of the last update's steps still to come
+  function automatic real unsettled();
+    real age;
+    age = ($realtime - t_moved) / tau_dac;
+    return age < 40.0 ? $exp(-age) : 0.0;
+  endfunction
+
   // held top plate plus the charge moved onto it since the opening, and the supply's coupling
   function automatic real top_now(input bit side_n);
-    real settling, age;
-    age = ($realtime - t_moved) / tau_dac;
-    settling = age < 40.0 ? $exp(-age) : 0.0;
-    if (side_n) return held_n + dac_n - moving_n * settling + kdd_n * (vdda - vdda_held);
-    else        return held_p + dac_p - moving_p * settling + kdd_p * (vdda - vdda_held);
+    if (side_n) return held_n + dac_n - moving_n * unsettled() + kdd_n * (vdda - vdda_held);
+    else        return held_p + dac_p - moving_p * unsettled() + kdd_p * (vdda - vdda_held);
   endfunction
 
   // ---- start ----------------------------------------------------------------------------------
@@ -275,6 +279,7 @@ module sar_core_model (
   // lag tau(v) * slope), plus kT/C.
   always @(negedge sample) begin
     real h, vp, vn, settle_p, settle_n;
+    if (hold_index >= DRAWS) $fatal(1, "sar_core_model: more conversions than the %0d kT/C draws", DRAWS);
     h  = $realtime - t_last;
     vp = in_p_last + (h > HELD ? 0.0 : slope_p * h);
     vn = in_n_last + (h > HELD ? 0.0 : slope_n * h);
@@ -285,10 +290,9 @@ module sar_core_model (
     held_n = vn + slope_n * (t_logic + table_at(vn, DLY_N)) + table_at(vn, INJ_N) + settle_n
              + sigma_kt_n * kt_n[hold_index];
     vdda_held = vdda;
-    dac_p     = moving_p * $exp(-($realtime - t_moved) / tau_dac);
-    dac_n     = moving_n * $exp(-($realtime - t_moved) / tau_dac);
+    dac_p     = moving_p * unsettled();
+    dac_n     = moving_n * unsettled();
     hold_index = hold_index + 1;
-    if (hold_index >= DRAWS) $fatal(1, "sar_core_model: more conversions than the %0d kT/C draws", DRAWS);
     tracking   = 1'b0;
   end
 

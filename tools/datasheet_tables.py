@@ -13,6 +13,7 @@ Sections between `<!-- generated: NAME -->` and `<!-- end: NAME -->`:
 
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -34,7 +35,6 @@ def rows(run):
     config = tomllib.loads((ROOT / "signoff" / "scarp_telem.toml").read_text())
     limits = tomllib.loads((ROOT / "signoff" / "scarp_telem.limits.toml").read_text())
     specs = limits["spec"] + config["spec"]
-    import json
     figures = json.loads((run / "report.json").read_text())["figures"]
     values = {}
     for row in csv.DictReader((run / "spec" / "values.csv").open()):
@@ -44,7 +44,8 @@ def rows(run):
     def gathered(spec, found):
         corners = {}
         for where, value, unit in found:
-            corners.setdefault(re.split(r" sample|, ", where)[0], []).append((value, unit, where != re.split(r" sample|, ", where)[0]))
+            corner = re.split(r" sample|, ", where)[0]
+            corners.setdefault(corner, []).append((value, unit, where != corner))
         for corner, entries in corners.items():
             numbers = [value for value, _, _ in entries]
             unit, sampled = entries[0][1], entries[0][2]
@@ -72,13 +73,8 @@ def rows(run):
             lines.append(f"| {name} | | {limit} {spec.get('unit', '')} | not measured | | {view} |")
             continue
         for where, value, unit, note in gathered(spec, found):
-            margin = ""
-            if "min" in spec and "max" in spec:
-                margin = f"{min(value - spec['min'], spec['max'] - value):.3g}"
-            elif "min" in spec:
-                margin = f"{value - spec['min']:.3g}"
-            elif "max" in spec:
-                margin = f"{spec['max'] - value:.3g}"
+            distances = [value - spec[bound] if bound == "min" else spec[bound] - value for bound in ("min", "max") if bound in spec]
+            margin = f"{min(distances):.3g}" if distances else ""
             shown = f"{value:.4g}" + (f" ({note})" if note else "")
             lines.append(f"| {name} | {where} | {limit} {unit} | {shown} | {margin} | {view} |")
     return "\n".join(lines)
@@ -94,9 +90,8 @@ def sizes():
     return found
 
 
-def device_area(path):
+def device_area(path, known):
     """W x L of every transistor and MIM capacitor of a netlist, in um^2 (the gate or plate area)."""
-    known = sizes()
     total = 0.0
     for line in path.read_text().replace("\n+", " ").splitlines():
         if line.startswith("*") or not re.match(r"(?i)^x", line):
@@ -109,14 +104,15 @@ def device_area(path):
 
 
 def area(run):
+    known = sizes()
     lines = ["| block | area | how it is counted |", "|---|---|---|"]
     for cell in ["tgate", "clock_buffer", "strongarm", "sr_latch", "dac_driver"]:
         count = {"tgate": 2, "dac_driver": 2}.get(cell, 1)
-        value = device_area(ROOT / "spice" / f"{cell}.spice") * count
+        value = device_area(ROOT / "spice" / f"{cell}.spice", known) * count
         lines.append(f"| {cell}{f' (x{count})' if count > 1 else ''} | {value:.0f} um^2 | device W x L, schematic |")
     lines.append("| input capacitors | 512 um^2 | two 16 x 16 um MIM units (spice/sar_core.spice) |")
     lines.append("| cdac | 146.5 x 123.0 um = 18 030 um^2 | drawn (layout/cdac.py, make array) |")
-    value = device_area(ROOT / "spice" / "decap.spice")
+    value = device_area(ROOT / "spice" / "decap.spice", known)
     lines.append(f"| decap (x2, vdda and vddd) | 2 x {value:.0f} um^2 | MOS gate W x L, schematic (not drawn) |")
     lines.append("| sar_logic | 60 x 60 um = 3 600 um^2 (cells 1 448 um^2) | routed die of the OpenROAD flow (make flow) |")
     return "\n".join(lines)

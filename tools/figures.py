@@ -20,11 +20,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
 
 import matplotlib                                # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt                  # noqa: E402
 
+import fft as model_fft                           # noqa: E402  model/fft.py
 from scarp import code_density, spectrum_figures  # noqa: E402
 
 LSB = 2.4 / 256
@@ -42,14 +44,6 @@ def codes(path):
     return [int(word) for word in need(path).read_text().split()]
 
 
-def records(folder):
-    table = {}
-    for line in need(folder / "records.txt").read_text().splitlines():
-        name, n, cycles, spur = line.split()
-        table[name] = dict(n=int(n), cycles=int(cycles), spur=int(spur))
-    return table
-
-
 def save(figure, name):
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / name, dpi=100)
@@ -60,18 +54,10 @@ def save(figure, name):
 # ---- model spectrum --------------------------------------------------------------------------
 def spectrum(run):
     folder = run / "spec" / "model" / "tt"
-    spur = records(folder)["spur"]
-    bins = spectrum_figures(codes(folder / "spur.codes"), spur["cycles"])["bins_dbfs"]
-    frequency = np.arange(len(bins)) / spur["n"] * 2.0
-    figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(frequency[1:], bins[1:], linewidth=0.6, color="0.2")
-    axes.plot(frequency[spur["spur"]], bins[spur["spur"]], "o", markersize=5, fillstyle="none", color="C3",
-              label=f"50 mV ripple at {spur['spur']}/{spur['n']} fs: {bins[spur['spur']]:.1f} dBFS")
-    axes.set(xlim=(0, 1.0), ylim=(-140, 5), xlabel="frequency (MHz)", ylabel="dBFS")
-    axes.set_title(f"Model, tt, nominal: {spur['n']} points, input at {spur['cycles']}/{spur['n']} fs", fontsize=9)
-    axes.grid(linewidth=0.3)
-    axes.legend(fontsize=8, loc="lower right")
-    save(figure, "fig_spectrum.png")
+    need(folder / "records.txt")
+    spur = model_fft.records(folder)["spur"]
+    model_fft.plot(ROOT / "doc" / "fig_spectrum.png", spur, spectrum_figures(spur["codes"], spur["cycles"]), "tt")
+    print("figures: doc/fig_spectrum.png")
 
 
 # ---- code density ----------------------------------------------------------------------------
