@@ -22,7 +22,7 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - serious
      - 254 units a side, C_T = 254 Cu + Cp; the switch sized for C_T at ff (tools/size.py); the
        drawn array's top plate one met4 sheet, the ring and middle dummies 3 um further from the
-       units (the array's Cp 0.55 Cu at tt, extracted)
+       units (the array's Cp 0.53 Cu, 11.3 fF, at tt: ``make pex`` in the CI run)
      - row r1_top_plate (bench ctop, every corner, extracted array) and signoff/cdac.toml's row
        on the array alone, CI run; sndr prints ``clipped``
      - met; the planted fault tests/faults/top_plate_extra_cp.patch (1.5 Cu more on each top
