@@ -15,7 +15,7 @@ inputs = [columns["input_v"][i] for i in centres]
 codes = [columns["code"][i] for i in centres]
 both = best_fit(inputs, codes)
 syspost.say("fit_err_lsb", both["fit_err_lsb"])
-for name, part in (("cm07", slice(0, 8)), ("cm10", slice(8, 16))):
+for name, part in (("cmlo", slice(0, 8)), ("cmhi", slice(8, 16))):
     own = best_fit(inputs[part], codes[part])
     syspost.say(f"fit_err_{name}_lsb", own["fit_err_lsb"])
     syspost.say(f"offset_{name}_codes", own["offset_codes"])

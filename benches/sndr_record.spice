@@ -34,8 +34,9 @@ let t_sample_delay_ns = (t_en_fall - t_clk_fall) * 1e9
 print t_sample_delay_ns
 
 * bottom plates against the die reference
+* Bit 1's plates follow the input while tracking, so their driver outputs stand for them.
 let plate_out = -1
-foreach plate bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn7 bn6 bn5 bn4 bn3 bn2 bn1
+foreach plate bp7 bp6 bp5 bp4 bp3 bp2 dp1 bn7 bn6 bn5 bn4 bn3 bn2 dn1
   let above = vecmax(v(xtop.xcore.$plate) - v(vref))
   let below = vecmax(v(vrefn) - v(xtop.xcore.$plate))
   if above > plate_out

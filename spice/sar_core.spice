@@ -15,8 +15,10 @@ xclk  clk sample strobe en en_b vdda vss clock_buffer
 xtgp  vinp top_p en en_b vdda vss tgate
 xtgn  vinn top_n en en_b vdda vss tgate
 xdac  top_p top_n bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn7 bn6 bn5 bn4 bn3 bn2 bn1 vrefn cdac
-xdrvp dacp_b7 dacp_b6 dacp_b5 dacp_b4 dacp_b3 dacp_b2 dacp_b1 bp7 bp6 bp5 bp4 bp3 bp2 bp1 vref vrefn dac_driver
-xdrvn dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1 bn7 bn6 bn5 bn4 bn3 bn2 bn1 vref vrefn dac_driver
+xdrvp dacp_b7 dacp_b6 dacp_b5 dacp_b4 dacp_b3 dacp_b2 dacp_b1 bp7 bp6 bp5 bp4 bp3 bp2 dp1 vref vrefn dac_driver
+xdrvn dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1 bn7 bn6 bn5 bn4 bn3 bn2 dn1 vref vrefn dac_driver
+xb1p  vinp bp1 dp1 en en_b vdda vss bit1_sampler
+xb1n  vinn bn1 dn1 en en_b vdda vss bit1_sampler
 xcmp  top_p top_n strobe outp outn vdda vss strongarm
 xsr   outp outn cmp cmp_b vdda vss sr_latch
 
@@ -46,14 +48,14 @@ cwp5 bp5 vss 3.1f
 cwp4 bp4 vss 3.1f
 cwp3 bp3 vss 3.1f
 cwp2 bp2 vss 3.1f
-cwp1 bp1 vss 3.1f
+cwp1 dp1 vss 3.1f
 cwn7 bn7 vss 3.1f
 cwn6 bn6 vss 3.1f
 cwn5 bn5 vss 3.1f
 cwn4 bn4 vss 3.1f
 cwn3 bn3 vss 3.1f
 cwn2 bn2 vss 3.1f
-cwn1 bn1 vss 3.1f
+cwn1 dn1 vss 3.1f
 * comparator outputs
 cwop outp vss 0.85f $ strongarm to latch, 10 um of met1
 cwon outn vss 0.85f $ as cwop
