@@ -36,21 +36,27 @@ size: tables
 include mk/logic.mk
 
 # ---- the main job ---------------------------------------------------------------------------
-# tran: the sndr bench through `signoff sim`, its codes, SNDR and sampling delay. CORNER takes a
+# tran: the sndr bench through `signoff sim`, its codes, SNDR and missed rows. CORNER takes a
 # process (ss and ff run their cold corner) or a corner name; TEMP and VDD move it, and the
-# logic's rail follows VDD in the decks.
+# logic's rail follows VDD in the decks. signoff exits 1 on a missed row, plate_range among them,
+# so its output goes to TRAN_DIR.log and tools/tran_report.py prints the misses and fails only
+# when the run wrote no codes.
 TRAN_CORNER = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss ff,$(CORNER)),$(CORNER)_cold,tt))
 TRAN_DIR    = build/run/tran-$(CORNER)$(if $(TEMP),-$(TEMP)C)$(if $(VDD),-$(VDD)V)
 tran: $(SETUP) cosim array
+	rm -rf $(TRAN_DIR)
+	mkdir -p $(dir $(TRAN_DIR))
 	signoff sim signoff/scarp_telem.toml sndr --corner $(TRAN_CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
-	  $(if $(VDD),--at vdd=$(VDD)) -j 1 --out $(TRAN_DIR)
-	@grep -h '^# codes' $(TRAN_DIR)/spec/sndr/*/post.log
+	  $(if $(VDD),--at vdd=$(VDD)) -j 1 --out $(TRAN_DIR) 2>&1 | tee $(TRAN_DIR).log
+	@$(PYTHON) tools/tran_report.py $(TRAN_DIR) $(TRAN_DIR).log
 
 # ---- the real-number model ------------------------------------------------------------------
 # fft: the model bench at one corner, nominal, with N points in its sndr and spur records; the
 # spur record's spectrum goes to build/fft/CORNER/spectrum.png.
 FFT_DIR = build/fft/$(CORNER)
 fft: $(SETUP) cosim array
+	rm -rf $(FFT_DIR)
+	mkdir -p $(dir $(FFT_DIR))
 	MODEL_FFT_N=$(N) signoff sim signoff/scarp_telem.toml model --corner $(TRAN_CORNER) --samples 0 -j 1 \
 	  --out $(FFT_DIR) > $(FFT_DIR).log 2>&1 || { tail -n 20 $(FFT_DIR).log; exit 1; }
 	$(PYTHON) model/fft.py $(FFT_DIR)/spec/model/$(TRAN_CORNER) --png $(FFT_DIR)/spectrum.png
