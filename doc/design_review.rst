@@ -122,9 +122,11 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
        DONE (doc/failures.md, signoff/pending)
    * - F8: house rules
      - minor
-     - no project file names a lead, a brief or an issue; this table is doc/design_review.rst
-     - ``git ls-files | xargs grep -i -w`` for the three words over the committed tree: none
-       outside this row
+     - comments and documents describe the design in its own terms (its blocks, rows, runs and
+       the review's findings) and refer to no person and no outside task; this table is
+       doc/design_review.rst
+     - a whole-word search of the committed tree (``git ls-files | xargs grep -i -w``) for such
+       references: none
      - fixed
    * - G1: HD3 of -58 dBc does not fit beside the C_T and leakage budgets
      - serious
