@@ -48,6 +48,29 @@ end
 let plate_out_mv = plate_out * 1000
 print plate_out_mv
 
+* top plates against the die rails, sampling instant to the eighth strobe's rise
+let top_p_low  = v(top_p) - v(vss) + 0.2
+let top_p_high = v(vdda) + 0.2 - v(top_p)
+let top_n_low  = v(top_n) - v(vss) + 0.2
+let top_n_high = v(vdda) + 0.2 - v(top_n)
+let top_plate_margin = 1
+let k = 0
+while k < 32
+  let t_open = 190n + k * 500n
+  let t_last = 570n + k * 500n
+  meas tran t_held when v(xtop.xcore.en) = $&half fall = 1 td = $&t_open
+  meas tran t_strobe when v(xtop.xcore.strobe) = $&half rise = 1 td = $&t_last
+  foreach bound top_p_low top_p_high top_n_low top_n_high
+    meas tran bound_min min $bound from = $&t_held to = $&t_strobe
+    if bound_min < top_plate_margin
+      let top_plate_margin = bound_min
+    end
+  end
+  let k = k + 1
+end
+let top_plate_margin_mv = top_plate_margin * 1000
+print top_plate_margin_mv
+
 * codes
 let k = 0
 echo "conv input_v code" > codes.txt
