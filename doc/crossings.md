@@ -6,7 +6,7 @@ The block benches run here at crossed corners within the supply (1.62 to 1.98 V)
 temperature (0 to 105 C) ranges: slow devices cold, fast devices hot at the low supply, the
 passives against the devices, and the skewed devices at the low supply. Each bench is judged
 at every crossing by the project's own rows on its figures, with the same limits
-(signoff/crossings.toml). The sign-off does not run these; its ss_cold appears here for the
+(crossings/crossings.toml). The sign-off does not run these; its ss_cold appears here for the
 rows that do not name it. Every figure is from the schematic netlists, with the drawn array's
 capacitance-only extraction.
 

@@ -30,7 +30,7 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   20 mV by then, which the post refused. The comparator itself has the clock's 25 ns high phase.
   Fix: 3x the delay + 0.3 ns (1 undecided at ss_cold), and the post leaves up to five undecided
   strobes out of the fit, failing above that: 0.49 mV at ss_cold (a hand run through
-  `signoff sim signoff/crossings.toml comparator --corner ss_cold`).
+  `signoff sim crossings/crossings.toml comparator --corner ss_cold`).
 - **The comparator's reset at the sampling edge moved the held top plates.** Cause: the strobe
   followed the clock while the switches tracked, so the comparator evaluated in the last half cycle
   of tracking and reset at the sampling edge, and its input pair's channel charge, which follows the
