@@ -99,16 +99,23 @@ Other figures of the same run: power 73.2 uW at tt (vdda 4.6, vddd 30.4, vref 38
 ## 2. Commands
 
     make tran                      # the main job: the whole converter at tt, the logic in d_cosim,
-                                   # the aggressor running; prints its 32 codes and 32-point SNDR
+                                   # the aggressor running; prints its 32 codes, its 32-point SNDR
+                                   # and the rows that the run misses
     make tran CORNER=ss TEMP=0 VDD=1.62
     make fft N=4096 [CORNER=tt]    # the real-number model in Icarus: SNDR, SFDR, ENOB, the ripple
                                    # spur, and the spectrum's PNG in build/fft/CORNER
-    make test                      # what CI runs: pytest, the RTL bench, the sign-off
+    make test                      # the tests: pytest, the RTL bench, the sign-off
 
 Both set themselves up on a fresh machine: the Python packages (requirements.txt), the cosim
 library and the build folders. `make tran` runs the sndr bench through `signoff sim` at one corner
 (CORNER takes a process as users type it, tt, ss or ff, or a corner name such as ss_hot; TEMP and
-VDD move it, and the logic's rail follows VDD).
+VDD move it, and the logic's rail follows VDD). The run folder is
+build/run/tran-CORNER[-TEMPC][-VDDV], and signoff's output is kept beside it in a .log file of the
+same name. The target exits 0 whenever the bench wrote its codes, and it lists every missed row,
+each marked by whether signoff/pending holds it (plate_range is open and missed at every corner of
+the CI run). It exits 1 only when the simulation or its post script failed. `make fft` writes its
+run to build/fft/CORNER and signoff's output to build/fft/CORNER.log; N is a power of two of at
+least 256, and CI runs `make fft N=256` on the clean clone before `make test`.
 
 The other targets are listed in the table below.
 
@@ -118,7 +125,7 @@ The other targets are listed in the table below.
 | `make cosim`, `make rtl-test`, `make synth` | the SAR logic as a d_cosim library (Verilator), its RTL bench (Icarus), its synthesis alone (Yosys, OpenSTA) |
 | `make flow` | the SAR logic through the stock OpenROAD flow (slow and fast corners, 5 % derate); writes the routed netlist to spice/sar_logic_cells.spice |
 | `make array`, `make pex` | the drawn CDAC's GDS and Magic's DRC; the netgen match and capacitance-only extraction through `signoff extract`, with C_T and the bit weights at tt |
-| `make crossings` | the blocks' short benches at the crossed corners, written to doc/crossings.md (outside CI) |
+| `make crossings` | the blocks' benches and the whole converter's dcl and cm_range benches at the crossed corners of crossings/crossings.toml, judged by the project's rows (dc_fit_err, dc_gain_err, cm_fit and cm_over among them) and written to doc/crossings.md (outside CI) |
 | `make rsource` | the largest source resistance at the slow corners, written to doc/rsource.md (outside CI) |
 
 One bench runs at one corner with `signoff sim signoff/scarp_telem.toml BENCH --corner C [--at
@@ -152,8 +159,8 @@ signoff/pending, the open items that CI prints.
   (package, aggressor, the system frame) and their post scripts.
 - `scarp/`: the measurement code (coherent FFT, code density, best-fit line), tested in `tests/`;
   `tests/logic/` holds the logic's bench around the model.
-- `signoff/`: the sign-off configurations (the converter, the array alone, the crossed corners),
-  the locked limits and the pending list.
+- `signoff/`: the sign-off configurations (the converter, the array alone), the locked limits and
+  the pending list. `crossings/`: the configuration of the crossed corners, run outside CI.
 - `tools/`: the sizing flow, the CDAC schematic generator, the crossings and rsource runners, the
   noise draws' generator and the datasheet's tables and plots.
 - `doc/`: datasheet.md, failures.md (each design failure, its cause and fix), design_review.rst
