@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------------------------
 # Makefile: scarp-telem's builds, benches and sign-off
 # ----------------------------------------------------------------------------------------------
-# `make test` is what CI runs.
+# CI runs `make fft N=256`, then `make test` (.ci/run).
 
 PYTHON  ?= python3
 CORNER  ?= tt
