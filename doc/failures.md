@@ -113,6 +113,36 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   LVS found; met4 spacing at the sheet's corners (met4.5b in Magic's DRC); and the sheet's edge over
   an edge unit gave that unit less coupling to its own plate than an inner one (the sheet now
   reaches 0.45 um past an outer edge, within 0.03 %).
+- **The held gain above 1 clipped the end codes with the comparator's usual offset** (design
+  review H2: dcl at ff_hot with 0.5 LSB added to the input, 1.12 LSB; held gain 1.0070 and net
+  gain 1.0070 at ff_hot, 1.0037 at tt, track bench at commit 8be099a). Cause: the switches'
+  channel charge lands on the held plates in proportion to the input (both devices' slopes add),
+  and C_T leaves only (256 - C_T) / C_T, about 0.1 % at ff_hot, of range above full scale. A
+  dummy switch does not remove it: its channel forms after the sampling instant, so at each
+  decision it holds charge for the plate's common mode then, not for the input. Fix: bit 1's
+  bottom plate follows the input while the top plate tracks (spice/bit1_sampler.spice), so its
+  2 Cu hold no input charge and the held charge is (252 Cu + Cp) vin plus the channel charge.
+  Net gain 0.9928 (ss_cold) to 0.9989 (ff_hot) at the five corners, dcl with +0.5 and -0.5 LSB
+  0.82 and 0.80 LSB at ff_hot and 0.68 and 0.60 at tt, dcl at ff_hot 0.0003 LSB (`signoff sim`
+  of track, dcl_offp, dcl_offn and dcl, commit 5f863ed).
+- **The open PMOS switch leaked at hot fast corners with 1.62 V** (design review H1: cm_range at
+  fs_hot, 1.42 LSB at 1.0 V of common mode; crossing rows r5_switch_leak 303 nA at fs_hot and
+  101 nA at ff_hot_lv, 2 nA budget). Cause: with the input 0.12 V under vdda, the lvt PMOS's gate
+  is only that far above its source. A leakage deck (scratch, input at vdda - 0.12 V, plate
+  0.9 V, fs, 1.62 V, 105 C) gives 183 nA for today's 16.8/0.4 um. Three tries on the device, none
+  adopted: (1) the standard-Vt pfet_01v8 at L 0.35, negligible leakage but 26 to 38 kOhm around
+  1.0 V at ss_cold (14 to 21 kOhm at fs_cold), a dead zone between the NMOS and the PMOS
+  (switch tables, earlier session's scratch deck); (2) the lvt PMOS at 21/0.5 um, the same W/L:
+  56 nA, but net gain 1.0016 at ff_hot and the held SNDR at ss_cold 45.6 dB against 47.0 (track
+  bench at ff_hot and ss_cold, hand-edited copies of the runs of 5f863ed), the longer channel's
+  charge and its higher threshold; (3) 25.2/0.6 and 33.6/0.8 um in the leakage deck: 30 and
+  16 nA, still 15 and 8 times the budget, with 3.4 and 4 times today's gate area, whose charge
+  alone exceeds the room that bit 1 gives. Fix: the common-mode range is stated by supply, 0.7 V
+  to the lesser of 1.0 V and vdda - 0.72 V (0.9 V at 1.62 V): at fs_hot cm_fit 0.64 LSB and at
+  ff_hot_lv 0.79 LSB, cm_over 0 (bench cm_range_stated, `signoff sim` on crossings/crossings.toml,
+  commit 5f863ed); dcl at 0.9 V, as before, gave 0.80 LSB at fs_hot and 0.70 at ff_hot_lv
+  (commit 8be099a). The block row r5_switch_leak stays missed at the two crossings
+  (signoff/pending).
 
 ## SAR logic, its bench, cosim and synthesis
 
