@@ -79,7 +79,7 @@ pex: array
 # ---- outside CI -------------------------------------------------------------------------------
 # block benches at the crossed corners: doc/crossings.md
 crossings: $(SETUP) cosim array
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py $(if $(JOBS),--jobs $(JOBS))
 
 # largest source resistance at the slow corners: doc/rsource.md
 rsource: $(SETUP) array

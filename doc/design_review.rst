@@ -2,7 +2,7 @@ Design review: the project's table
 ==================================
 
 Each finding of the three design reviews (of the plan, 2026-12-24, R1 to R6 and its second
-review's case; of the first cut, 2026-12-25, F1 to F8; of the changed plan, 2026-12-25, G1 to G3),
+review's case; of the first cut, 2026-12-25, F1 to F8; of the changed plan, 2026-12-25, G1 to G3; of the built converter, 2026-12-25, H1 to H4),
 its severity, its fix here, the run that covers it and its state. "Row" names a row of the sign-off
 configuration (signoff/scarp_telem.toml or, for the drawn array alone, signoff/cdac.toml), judged by
 `signoff run` in CI; "CI run" is the run that the README's Results name, where every row's figure
@@ -148,6 +148,48 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - the CI run's time and CPU total (README)
      - 112.3 CPU-minutes and 17 min 31 s on 8 cores (94.1 and 14 min 48 s for the run of 7c5861d,
        whose benches differ only in the model's noise draws)
+   * - H1: at fast or skewed devices, 105 C and 1.62 V the open PMOS switch leaks at 1.0 V of
+       common mode
+     - serious
+     - the common-mode range stated by supply, 0.7 V to the lesser of 1.0 V and vdda - 0.72 V
+       (0.9 V at 1.62 V); bench cm_range_stated at the stated ends; ``make crossings`` runs the
+       whole converter's dcl and cm_range_stated at every crossed corner; three tries on the
+       PMOS itself recorded in doc/failures.md
+     - rows dc_fit_err, dc_gain_err, cm_fit and cm_over of crossings/crossings.toml at the ten
+       crossed corners (``make crossings``, doc/crossings.md); the sign-off's cm_fit and cm_over
+       at 0.7 and 1.0 V, CI run
+     - [h1_state]
+   * - H2: the held gain above 1 at ff leaves no room for the comparator's offset
+     - serious
+     - bit 1's bottom plates follow the input while tracking (spice/bit1_sampler.spice), so the
+       held charge loses 2 Cu x vin, more than the switches' channel charge adds
+     - rows net_gain (bench track, every corner), dc_fit_offset_pos and dc_fit_offset_neg
+       (benches dcl_offp and dcl_offn, tt and ff_hot), CI run
+     - [h2_state]
+   * - H3: the 32-point SNDR is a quantisation lottery
+     - moderate
+     - the 32-point record judged over the model's mismatch samples; the transistor record with
+       +0.5 and -0.5 LSB of input offset; SNDR against input frequency from the model at every
+       corner, with one transistor record near fs/2
+     - rows model_sndr32_samples_tt, model_sndr32_samples, sndr_offset_pos, sndr_offset_neg,
+       nyq_sndr_ss_cold, model_nyq_sndr_ss_cold and goal model_nyq_gap_ss_cold_db, CI run; the
+       datasheet's plot of SNDR against input frequency
+     - [h3_state]
+   * - H4: row plate_range measures the edge into DONE
+     - moderate
+     - plate_range stays printed with its recorded attempts; a new row holds both top plates
+       within die vss - 0.2 V and vdda + 0.2 V from the sampling instant to the last strobe
+     - row top_plate_range (bench sndr, every corner), CI run
+     - [h4_state]
+   * - The built converter's repairs: user targets on a fresh clone, the crossed corners'
+       configuration
+     - moderate
+     - ``make tran`` prints its codes, SNDR and missed rows and exits 0 when the converter
+       converts; ``make fft`` makes its folders; CI runs ``make fft N=256`` from the clean clone
+       first; the crossed corners' configuration is crossings/crossings.toml, outside signoff/
+     - .ci/run (CI run); ``make tran``, ``make tran CORNER=ss TEMP=0 VDD=1.62`` and
+       ``make fft N=4096`` on a fresh clone ([fresh_clone_run])
+     - fixed
    * - The plan's third step: the model, the logic's bench around it and the logic's flow
      - serious
      - model/ (real-number model, its bench and block decks), tests/logic (the logic around the

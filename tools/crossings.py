@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------------------------
 """Run every bench of crossings/crossings.toml at its crossings and write doc/crossings.md.
 
-    python3 tools/crossings.py [--jobs 2] [--bench NAME ...] [--corner NAME ...]
+    python3 tools/crossings.py [--jobs N] [--bench NAME ...] [--corner NAME ...]
 
 Each run is `signoff sim crossings/crossings.toml BENCH --corner C -j 1 --out build/crossings/BENCH_C`.
 A bench runs at the corners of its rows (every crossing unless a row names fewer). The verdict of
@@ -291,7 +291,7 @@ def write_doc(corners, rows, results, stamp, started):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("--jobs", type=int, default=2, help="runs at once, at most 2")
+    parser.add_argument("--jobs", type=int, default=2, help="runs at once, at most the machine's cores")
     parser.add_argument("--bench", nargs="*", default=[], help="only these benches")
     parser.add_argument("--corner", nargs="*", default=[], help="only these crossings")
     args = parser.parse_args()
@@ -306,7 +306,7 @@ def main():
     started = datetime.date.today().isoformat()
 
     lock = threading.Lock()
-    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, os.cpu_count() or 1))) as pool:
         results = list(pool.map(lambda job: run_one(*job, lock), runs))
     for result in results:
         result["figures"], result["errors"] = read_figures(result)

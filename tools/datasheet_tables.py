@@ -106,8 +106,8 @@ def device_area(path, known):
 def area(run):
     known = sizes()
     lines = ["| block | area | how it is counted |", "|---|---|---|"]
-    for cell in ["tgate", "clock_buffer", "strongarm", "sr_latch", "dac_driver"]:
-        count = {"tgate": 2, "dac_driver": 2}.get(cell, 1)
+    for cell in ["tgate", "bit1_sampler", "clock_buffer", "strongarm", "sr_latch", "dac_driver"]:
+        count = {"tgate": 2, "bit1_sampler": 2, "dac_driver": 2}.get(cell, 1)
         value = device_area(ROOT / "spice" / f"{cell}.spice", known) * count
         lines.append(f"| {cell}{f' (x{count})' if count > 1 else ''} | {value:.0f} um^2 | device W x L, schematic |")
     lines.append("| input capacitors | 512 um^2 | two 16 x 16 um MIM units (spice/sar_core.spice) |")

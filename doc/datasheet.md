@@ -10,7 +10,7 @@ scarp-telem is a fully differential 8-bit charge-redistribution SAR ADC for the 
 a processor die on SKY130 (sky130A, 1.8 V devices). It converts divided core-rail and
 thermal-diode voltages at 2 MS/s while it sits beside switching logic that shares its package.
 The input is sampled on the top plates of a binary-weighted MIM array through lvt transmission
-gates. The array's bottom plates are driven from the reference pins by inverters, a StrongARM
+gates, with bit 1's bottom plates on the input while the top plates track (section 6.4). The array's bottom plates are driven from the reference pins by inverters, a StrongARM
 latch with an SR latch decides each bit, and synchronous SAR logic runs one sampling cycle and eight
 bit cycles in each ten-cycle conversion at 20 MHz.
 
@@ -29,7 +29,7 @@ The main figures are listed below, at the typical corner unless a corner is name
 | supply-ripple spur (model, 5 samples a corner) | 79.5 dB below full scale (limit 55) | CI run, row model_spur |
 | power at 2 MS/s | 73.2 uW (limit 250) | CI run, row power |
 | untrimmed offset (30 mismatch samples) | 1.06 LSB worst (limit 2) | CI run, row offset |
-| input common-mode range | 0.7 to 1.0 V | CI run, rows cm_fit and cm_over |
+| input common-mode range | 0.7 V to the lesser of 1.0 V and vdda - 0.72 V (0.7 to 0.9 V at 1.62 V) | CI run, rows cm_fit and cm_over; doc/crossings.md (`make crossings`) |
 | largest source resistance | 1410 Ohm (ss_hot) | doc/rsource.md (`make rsource`) |
 
 ## 2. Block diagram
@@ -51,6 +51,7 @@ The blocks are listed in the table below, one file each.
 | block | file | function |
 |---|---|---|
 | tgate | spice/tgate.spice | sampling switch, one a side: lvt NMOS 18 um, lvt PMOS 16.8 um at L 0.4 um |
+| bit1_sampler | spice/bit1_sampler.spice | one a side: bit 1's bottom plate on the input while tracking, then on its driver |
 | cdac | spice/cdac.spice, layout/cdac.py | 2 x 254 units of cap_mim_m3_1, 3 x 3 um, common centroid with a dummy ring |
 | dac_driver | spice/dac_driver.spice | seven inverters a side from vref and vrefn, sized by bit |
 | strongarm | spice/strongarm.spice | StrongARM latch, NMOS input pair |
@@ -67,7 +68,7 @@ The product top's pins are listed in the table below.
 
 | pin | direction | description |
 |---|---|---|
-| vinp, vinn | analog in | differential input, common mode 0.7 to 1.0 V, 1.2 V peak a side at full scale |
+| vinp, vinn | analog in | differential input, common mode 0.7 V to the lesser of 1.0 V and vdda - 0.72 V, 1.2 V peak a side at full scale |
 | vref | analog in | reference, 1.2 V above vrefn; the DAC's "1" level |
 | vrefn | analog in | the reference's return; the DAC's "0" level and the array's dummies |
 | clk | in | 20 MHz clock, 50 % duty, vddd levels |
@@ -259,6 +260,22 @@ waits more than 13 time constants. The errors at each strobe at ss_cold are plot
 
 ![Settling at ss_cold](fig_settle.png)
 
+### 6.4 Bit 1 sampled on its bottom plate
+
+When the switches open, their channel charge reaches the held top plates in proportion to the
+input, because the NMOS's and the PMOS's slopes add. That raised the held gain to 1.007 at ff, and
+with C_T at most 256 Cu the range has only about 0.1 % to spare above full scale, so with 0.5 LSB
+of input offset the top codes clipped (design review H2). While the top plates track, bit 1's
+bottom plates (2 Cu a side) therefore follow the input through a small switch of their own
+(bit1_sampler), and their drivers take them back 1.6 to 4.1 ns after the sampling instant. Bit 1
+then holds no input charge, and the charge that the conversion compares is (252 Cu + Cp) vin plus
+the channel charge. The net gain (held gain times C_T / 256 Cu, track bench) is 0.993 to 0.999 at
+the five corners (row net_gain, at most 1.000, CI run). With 0.5 LSB of offset added to the input
+the DC records stay within [dc_fit_offset] LSB of their lines at tt and ff_hot (rows
+dc_fit_offset_pos and dc_fit_offset_neg, limit 1 LSB, CI run). A dummy switch would not do this,
+because its channel forms after the instant and its charge then follows the plate's common mode
+at each decision, not the input.
+
 ## 7. Real-number model
 
 model/sar_core_model.sv is a real-number SystemVerilog model of sar_core; around rtl/sar_logic.sv
@@ -290,10 +307,14 @@ below.
 
 ## 8. Input network, power and area
 
-The input common-mode range is 0.7 to 1.0 V. At 0.7 and 1.0 V every code converts within
-0.59 LSB of one line and over-range inputs read 0 or 255 at ss_cold, ss_hot and ff_hot (rows
-cm_fit and cm_over); tt and ff_cold are in doc/crossings.md. Above 1.0 V the open switch's PMOS
-leaks at 1.62 V. The source resistance on each input pin must be at most 1410 Ohm (ss_hot)
+The input common-mode range is 0.7 V to the lesser of 1.0 V and vdda - 0.72 V, so 0.7 to 0.9 V at
+1.62 V and 0.7 to 1.0 V from 1.72 V up. Above it the top input comes within 0.12 V of vdda, and
+at 105 C a fast lvt PMOS, open with its gate on vdda, leaks into the held plate (183 nA at fs,
+1.62 V and 105 C with the input at vdda - 0.12 V, scratch deck; design review H1). At 0.7 and
+1.0 V every code converts within [cm_fit] LSB of one line and over-range inputs read 0 or 255
+at ss_cold, ss_hot and ff_hot (rows cm_fit and cm_over, CI run). At the ends of the stated range
+the same holds at every crossed corner, fs_hot, ff_hot_lv and sf_hot at 1.62 V included, and the
+DC records of dc_fit_err and dc_gain_err are met there too (doc/crossings.md, `make crossings`). The source resistance on each input pin must be at most 1410 Ohm (ss_hot)
 (doc/rsource.md, `make rsource`).
 
 Power at 2 MS/s at tt is given by supply in the table below (CI run, row power). The SAR logic is
