@@ -3,6 +3,11 @@ sndr: 32-point coherent full-scale sine at 7/32 of fs, aggressor running (row sn
 * sndr.spice: the 32-point sine record with the aggressor
 * ---------------------------------------------------------------------------------------------
 
+* ---- parameters -----------------------------------------------------------------------------
+* 7/32 of fs, no input offset
+.param cycles_in = 7
+.param offset_in = 0
+
 * ---- includes -------------------------------------------------------------------------------
 .include sndr_record.spice
 

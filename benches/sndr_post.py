@@ -9,10 +9,12 @@ from scarp import spectrum_figures
 from scarp.fft import harmonic_dbc
 
 LSB = 2.4 / 256
-CYCLES = 7
+FS = 2e6
 FINE_STEPS = 2**12
 FINE_BITS = 21
 
+# input cycles in the record: the sndr records write them, the track bench runs at 7
+CYCLES = int(syspost.table("record.txt")["cycles"][0]) if (syspost.folder() / "record.txt").exists() else 7
 columns = syspost.table()
 
 # Track bench: the held top plates through an ideal quantiser with the array's range,
@@ -29,7 +31,7 @@ if "held_v" in columns:
     ratio = np.fft.rfft(held)[CYCLES] / np.fft.rfft(columns["input_v"])[CYCLES]
     syspost.say("gain_held", abs(ratio))
     syspost.say("gain_net", abs(ratio) * scale)
-    syspost.say("lag_ns", -np.angle(ratio) / (2 * np.pi * 437.5e3) * 1e9)
+    syspost.say("lag_ns", -np.angle(ratio) / (2 * np.pi * CYCLES / 32 * FS) * 1e9)
 else:
     codes = columns["code"]
 

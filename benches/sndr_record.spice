@@ -1,24 +1,32 @@
 * ---------------------------------------------------------------------------------------------
-* sndr_record.spice: the 32-point full-scale sine record
+* sndr_record.spice: the 32-point full-scale coherent sine record
 * ---------------------------------------------------------------------------------------------
-* Included by benches/sndr.spice and benches/sndr_quiet.spice.
+* Included by the sndr, sndr_quiet, sndr_nyq, sndr_offp and sndr_offn benches.
 
 * ---- parameters -----------------------------------------------------------------------------
+* The including deck sets cycles_in, the input's cycles in the 32 conversions (odd), and
+* offset_in, the differential input offset. A default here would override the deck's value.
 .param vsup     = {vdd}
 .param rip_amp  = 0
 .param rip_on   = 0
 .param sigma_on = 1
 .param t_slow   = 1
+.param f_in     = {cycles_in * 62.5k}
+.param phase_in = {5.625 - 4.5 * cycles_in}
+.param dc_p     = {0.9 + offset_in / 2}
+.param dc_n     = {0.9 - offset_in / 2}
+.csparam cycles_in = {cycles_in}
 
 * ---- includes -------------------------------------------------------------------------------
 .include frame.spice
 .include logic_cosim.spice
 
 * ---- sources --------------------------------------------------------------------------------
-* Full scale, 1.2 V differential, never scaled to the converter's own range; 7/32 of fs; phase
-* pi/32 at the first sampling edge (200 ns), so -25.875 deg at t = 0.
-vinp ain_p 0 dc 0.9 sin(0.9  0.6 437.5k 0 0 -25.875)
-vinn ain_n 0 dc 0.9 sin(0.9 -0.6 437.5k 0 0 -25.875)
+* Full scale, 1.2 V differential, never scaled to the converter's own range, at cycles_in/32 of
+* fs. The phase is pi/32 (5.625 deg) at the first sampling edge (200 ns), which lies 4.5 deg a
+* cycle after t = 0 (-25.875 deg at t = 0 for 7/32 of fs).
+vinp ain_p 0 dc {dc_p} sin({dc_p}  0.6 {f_in} 0 0 {phase_in})
+vinn ain_n 0 dc {dc_n} sin({dc_n} -0.6 {f_in} 0 0 {phase_in})
 
 * ---- control --------------------------------------------------------------------------------
 .control
@@ -47,6 +55,10 @@ foreach plate bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn7 bn6 bn5 bn4 bn3 bn2 bn1
 end
 let plate_out_mv = plate_out * 1000
 print plate_out_mv
+
+* record, for the post script
+echo "cycles" > record.txt
+echo $&cycles_in >> record.txt
 
 * codes
 let k = 0

@@ -13,6 +13,7 @@ spice/sar_core.spice), their figures become the model's parameters (params.txt),
     sndr      4096 points, input at 127/4096 of fs, 1.2 V: SNDR (MODEL_FFT_N sets another length)
     spur      the same with 50 mV of ripple on vdda at 199/4096 of fs: the spur below full scale
     sndr32    the sndr bench's 32 points, with the system benches' noise draws
+    sndr32_fM the same 32 points at M/32 of fs, M = 1, 3, .. 15, with the input stepped every 2 ns
 Prints `name = value` lines; exits non-zero when a simulation or a record fails.
 """
 
@@ -46,9 +47,20 @@ RECORDS = {
     "spur":    dict(n=FFT_N, cycles=FFT_CYCLES, amp=1.2, rip=0.05),
     "sndr32":  dict(n=32, cycles=7, amp=1.2, rip=0.0),
 }
+# Every odd M is coprime to 32, so with the phase below an ideal sampler takes the same 32 input
+# values at every M, in another order. The sweep steps the input every 2 ns while tracking, not
+# 8: the 8 ns chords moved held samples across code edges (at ss_cold, 15/32 of fs gave 39.77 dB
+# at 8 ns and 40.53 dB at 2, 1, 0.5 and 0.25 ns).
+SWEEP = [1, 3, 5, 7, 9, 11, 13, 15]
+RECORDS |= {f"sndr32_f{cycles}": dict(n=32, cycles=cycles, amp=1.2, rip=0.0, step=2.0) for cycles in SWEEP}
 SPUR_BIN    = round(199 * FFT_N / 4096)
 MIN_HITS    = 16
-SNDR32_PHASE = -25.875      # the sndr record's phase at t = 0 (benches/sndr_record.spice)
+FIRST_EDGE  = 200e-9        # conversion 0 samples at the clock's fall at 200 ns
+
+
+def sndr32_phase(cycles):
+    """Phase at t = 0 in degrees that puts pi/32 at the first sampling edge (benches/sndr_record.spice)."""
+    return round(180 / 32 - 360 * cycles / 32 * FS * FIRST_EDGE, 9)
 
 
 def fail(text):
@@ -232,8 +244,8 @@ def build(run):
 
 
 def draws(run, name, n):
-    """Unit draws of a record: the system benches' for sndr32, else seeded by record and sample."""
-    if name == "sndr32":
+    """Unit draws of a record: the system benches' for the 32-point records, else seeded by record and sample."""
+    if name.startswith("sndr32"):
         seq = noise_seq.read()
         nz, kp, kn = seq["nz"], seq["kp"], seq["kn"]
     else:
@@ -248,10 +260,12 @@ def record(run, name):
     n = spec["n"]
     draws(run, name, n)
     fin = spec["cycles"] / n * FS
-    phase = SNDR32_PHASE if name == "sndr32" else 0.0
+    phase = sndr32_phase(spec["cycles"]) if name.startswith("sndr32") else 0.0
     args = [f"+params=params.txt", f"+nz={name}.nz", f"+kt={name}.kt", f"+out={name}.codes", f"+n={n}",
             f"+amp={spec['amp']}", f"+fin={fin!r}", f"+phase={phase}", f"+vdd={run['vdd']}",
             f"+rip={spec['rip']}", f"+fr={SPUR_BIN / FFT_N * FS!r}"]
+    if "step" in spec:
+        args.append(f"+step={spec['step']}")
     done = subprocess.run(["vvp", "-n", "model.vvp", *args], cwd=run["dir"], capture_output=True, text=True)
     (run["dir"] / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode or "FATAL" in done.stdout or "ERROR" in done.stdout:
@@ -296,6 +310,12 @@ def main():
     short = record(run, "sndr32")
     say("sndr32_db", spectrum_figures(short, RECORDS["sndr32"]["cycles"])["sndr_db"])
     print("# sndr32 codes: " + " ".join(map(str, short)))
+
+    # the 32-point record against input frequency
+    for cycles in SWEEP:
+        codes = record(run, f"sndr32_f{cycles}")
+        say(f"sndr32_f{cycles}_db", spectrum_figures(codes, cycles)["sndr_db"])
+        print(f"# sndr32_f{cycles} codes: " + " ".join(map(str, codes)))
 
     used = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     say("cpu_s", used)
