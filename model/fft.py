@@ -34,6 +34,18 @@ def records(folder):
     return table
 
 
+def sweep(folder):
+    """{M: SNDR in dB} of a run's 32-point records at M/32 of fs (sndr32_fM, model/bench.py)."""
+    return {record["cycles"]: spectrum_figures(record["codes"], record["cycles"])["sndr_db"]
+            for name, record in records(folder).items() if name.startswith("sndr32_f")}
+
+
+def sweeps(run, corner):
+    """[{M: SNDR}] of a sign-off run's model runs with mismatch samples at one corner."""
+    folders = sorted((run / "spec" / "model").glob(f"{corner}_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    return [sweep(folder) for folder in folders]
+
+
 def plot(path, record, figures, corner):
     import matplotlib
     matplotlib.use("Agg")

@@ -4,10 +4,11 @@
 # ---------------------------------------------------------------------------------------------
 """Writes doc/fig_*.png from a finished `signoff run`.
 
-    python3 tools/figures.py [--run build/signoff/scarp_telem]
+    python3 tools/figures.py [--run build/signoff/scarp_telem] [--only FIGURE] [--out FOLDER]
 
 Reads the run's spec/values.csv (SNDR at every corner), its nominal model run at tt (spectrum and
-code density) and its settle run at ss_cold (strobes.txt). Each plot's title names what it shows;
+code density), its settle run at ss_cold (strobes.txt) and the codes of its model runs
+with mismatch samples (SNDR against input frequency). Each plot's title names what it shows;
 the datasheet names the run. The layout's plot is layout/plot.py's doc/cdac_layout.png.
 """
 
@@ -32,6 +33,7 @@ from scarp import code_density, spectrum_figures  # noqa: E402
 LSB = 2.4 / 256
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SIZE = (6.4, 3.0)
+OUT = ROOT / "doc"
 
 
 def need(path):
@@ -46,9 +48,9 @@ def codes(path):
 
 def save(figure, name):
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / name, dpi=100)
+    figure.savefig(OUT / name, dpi=100)
     plt.close(figure)
-    print(f"figures: doc/{name}")
+    print(f"figures: {OUT / name}")
 
 
 # ---- model spectrum --------------------------------------------------------------------------
@@ -56,8 +58,8 @@ def spectrum(run):
     folder = run / "spec" / "model" / "tt"
     need(folder / "records.txt")
     spur = model_fft.records(folder)["spur"]
-    model_fft.plot(ROOT / "doc" / "fig_spectrum.png", spur, spectrum_figures(spur["codes"], spur["cycles"]), "tt")
-    print("figures: doc/fig_spectrum.png")
+    model_fft.plot(OUT / "fig_spectrum.png", spur, spectrum_figures(spur["codes"], spur["cycles"]), "tt")
+    print(f"figures: {OUT / 'fig_spectrum.png'}")
 
 
 # ---- code density ----------------------------------------------------------------------------
@@ -100,13 +102,17 @@ def settling(run):
 
 
 # ---- SNDR over the corners -------------------------------------------------------------------
+def values(run):
+    """{(row, where): figure} of the run's spec/values.csv."""
+    return {(row["row"], row["where"]): float(row["value"])
+            for row in csv.DictReader(need(run / "spec" / "values.csv").open())}
+
+
 def sndr_corners(run):
-    values = {}
-    for row in csv.DictReader(need(run / "spec" / "values.csv").open()):
-        values[(row["row"], row["where"])] = float(row["value"])
-    transistors = [values.get(("sndr_corners", corner), np.nan) for corner in CORNERS]
-    model = [values.get(("model_sndr32", "tt"), np.nan), values.get(("model_sndr32_ss_cold", "ss_cold"), np.nan),
-             values.get(("model_sndr32_ss_hot", "ss_hot"), np.nan), np.nan, np.nan]
+    found = values(run)
+    transistors = [found.get(("sndr_corners", corner), np.nan) for corner in CORNERS]
+    model = [found.get(("model_sndr32", "tt"), np.nan), found.get(("model_sndr32_ss_cold", "ss_cold"), np.nan),
+             found.get(("model_sndr32_ss_hot", "ss_hot"), np.nan), np.nan, np.nan]
     place = np.arange(len(CORNERS))
     figure, axes = plt.subplots(figsize=SIZE)
     axes.bar(place - 0.2, transistors, 0.4, color="0.35", label="transistors (sndr bench)")
@@ -119,14 +125,59 @@ def sndr_corners(run):
     save(figure, "fig_sndr_corners.png")
 
 
+# ---- SNDR against input frequency ------------------------------------------------------------
+def ideal_sndr32():
+    """SNDR of an ideal quantiser on the 32-point record's inputs, the same set at every odd M."""
+    phases = np.pi / 32 + 2 * np.pi * 7 * np.arange(32) / 32
+    codes = np.clip(np.floor(1.2 * np.sin(phases) / LSB + 128), 0, 255).astype(int)
+    return spectrum_figures(list(codes), 7)["sndr_db"]
+
+
+def sndr_frequency(run):
+    found = values(run)
+    figure, axes = plt.subplots(figsize=(8.0, 3.4))
+    for index, corner in enumerate(CORNERS):
+        sweeps = model_fft.sweeps(run, corner)
+        if not sweeps:
+            raise SystemExit(f"figures: no model run with mismatch samples at {corner} in {run}")
+        cycles = sorted(sweeps[0])
+        table = np.array([[sweep[m] for m in cycles] for sweep in sweeps])
+        frequency = np.array(cycles) / 32 * 2.0
+        axes.fill_between(frequency, table.min(axis=0), table.max(axis=0), color=f"C{index}", alpha=0.15, linewidth=0)
+        axes.plot(frequency, table.mean(axis=0), "o-", color=f"C{index}", markersize=3, linewidth=0.9,
+                  label=f"{corner} ({len(sweeps)} samples)")
+
+    # the nominal pair at 15/32 of fs and ss_cold
+    nyquist = 15 / 32 * 2.0
+    axes.plot([nyquist], [found.get(("nyq_sndr_ss_cold", "ss_cold"), np.nan)], "kx", markersize=7,
+              label="transistors, ss_cold, quiet")
+    axes.plot([nyquist], [found.get(("model_nyq_sndr_ss_cold", "ss_cold"), np.nan)], "k+", markersize=7,
+              label="model, ss_cold, nominal")
+    axes.axhline(ideal_sndr32(), color="0.5", linewidth=0.8, linestyle=":", label="ideal quantiser, same inputs")
+    axes.axhline(46, color="C3", linewidth=0.8, label="46 dB")
+    axes.set(xlabel="input frequency (MHz)", ylabel="SNDR (dB)", xlim=(0, 1.0))
+    axes.set_title("Model, 32-point record at M/32 fs, full scale: mean and range over mismatch samples",
+                   fontsize=9)
+    axes.grid(linewidth=0.3)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    save(figure, "fig_sndr_frequency.png")
+
+
+FIGURES = {"spectrum": spectrum, "density": density, "settling": settling, "sndr_corners": sndr_corners,
+           "sndr_frequency": sndr_frequency}
+
+
 def main():
+    global OUT
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "scarp_telem")
+    parser.add_argument("--only", choices=FIGURES, action="append", help="draw these figures alone")
+    parser.add_argument("--out", type=Path, default=OUT, help="folder of the PNGs (default doc/)")
     args = parser.parse_args()
-    spectrum(args.run)
-    density(args.run)
-    settling(args.run)
-    sndr_corners(args.run)
+    OUT = args.out
+    OUT.mkdir(parents=True, exist_ok=True)
+    for name in args.only or FIGURES:
+        FIGURES[name](args.run)
 
 
 if __name__ == "__main__":

@@ -276,17 +276,50 @@ it converts in Icarus. Its equations are listed below.
   with the system benches' declared noise sigma, at each strobe.
 
 model/bench.py simulates the blocks at the run's corner and mismatch sample (model/decks), writes
-the parameters and runs four records, which are code density (10240 points), the 4096-point SNDR
-and ripple records, and the sndr bench's 32-point record with the transistor benches' noise draws. `make fft
-N=4096 CORNER=tt` runs it at one corner. On the 32-point record the model gives 47.61 dB at tt
-against the transistors' 47.03 dB (goal sndr_model_gap_db, at most 1.5 dB), 47.26 dB at
-ss_cold against 47.26 dB and 49.00 dB at ss_hot against 48.80 dB (the project's goals
-model_gap_ss_cold_db and model_gap_ss_hot_db). Its spectrum and its code density at tt are plotted
-below.
+the parameters and runs its records, which are code density (10240 points), the 4096-point SNDR
+and ripple records, the sndr bench's 32-point record with the transistor benches' noise draws, and
+the same record at eight input frequencies (section 7.1). `make fft N=4096 CORNER=tt` runs it at
+one corner. On the 32-point record the model gives 47.61 dB at tt against the transistors'
+47.03 dB (goal sndr_model_gap_db, at most 1.5 dB), 47.26 dB at ss_cold against 47.26 dB and
+49.00 dB at ss_hot against 48.80 dB (the project's goals model_gap_ss_cold_db and
+model_gap_ss_hot_db). Its spectrum and its code density at tt are plotted below.
 
 ![Model spectrum](fig_spectrum.png)
 
 ![Model DNL and INL](fig_dnl_inl.png)
+
+### 7.1 The 32-point record over offset, mismatch and input frequency
+
+The SNDR of the 32-point record depends on where its 32 samples fall among the code levels, so a
+shift of a fraction of an LSB in every sample can move it by several dB (design review H3). An
+ideal quantiser on the record's inputs gives 50.48 dB. The record is therefore judged over the
+model's mismatch samples, 30 at tt and five at every other corner, which are the runs of the DNL
+and spur rows (rows model_sndr32_samples_tt and model_sndr32_samples, at least 46 dB). On the
+transistors it is judged with half an LSB (4.6875 mV differential) of input offset either way at
+ff_hot, with the aggressor running (benches sndr_offp and sndr_offn, rows sndr_offset_pos and
+sndr_offset_neg, at least 47 dB). Their figures are in the table of section 5.
+
+The model also converts the record at M/32 of fs for every odd M from 1 to 15 (62.5 to 937.5 kHz),
+full scale, with pi/32 of phase at the first sampling edge and the transistor benches' noise draws
+(figures sndr32_f1_db to sndr32_f15_db of the model bench). At every odd M an ideal sampler takes
+the same 32 input values in another order, so the ideal quantiser's 50.48 dB holds at every M. The
+sampling network's lag and its level-dependent delay move the held values by amounts that grow
+with the input's slope, and where the moved values fall among the code levels sets the figure, so
+a single record can also lie above the ideal one. In these records the model's input is updated
+every 2 ns while the switches track, against 8 ns in the records of section 7, so at 7/32 of fs
+the two can differ by a code. The table below gives the worst and the mean figure over the
+mismatch samples of each corner.
+
+<!-- generated: frequency -->
+Not generated yet. tools/datasheet_tables.py writes this table from the CI run.
+<!-- end: frequency -->
+
+At 15/32 of fs and ss_cold, without mismatch and without the aggressor, the transistors' record
+(bench sndr_nyq, row nyq_sndr_ss_cold) is held to the model's (row model_nyq_sndr_ss_cold) within
+1.5 dB by the project's goal model_nyq_gap_ss_cold_db. The mean and range over the samples are
+plotted below with this pair.
+
+![SNDR against input frequency](fig_sndr_frequency.png)
 
 ## 8. Input network, power and area
 
