@@ -35,6 +35,10 @@ rusage time
 let vdiff = v(ain_p) - v(ain_n)
 let half = v(half)[0]
 
+* record, for the post script
+echo "cycles" > record.txt
+echo $&cycles_in >> record.txt
+
 * sampling delay from the clock
 meas tran t_clk_fall when v(clk) = $&half fall = 4
 meas tran t_en_fall when v(xtop.xcore.en) = $&half fall = 1 td = 190n
@@ -55,10 +59,6 @@ foreach plate bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn7 bn6 bn5 bn4 bn3 bn2 bn1
 end
 let plate_out_mv = plate_out * 1000
 print plate_out_mv
-
-* record, for the post script
-echo "cycles" > record.txt
-echo $&cycles_in >> record.txt
 
 * codes
 let k = 0
