@@ -45,12 +45,13 @@ RECORDS = {
     "density": dict(n=10240, cycles=1021, amp=1.212, rip=0.0),
     "sndr":    dict(n=FFT_N, cycles=FFT_CYCLES, amp=1.2, rip=0.0),
     "spur":    dict(n=FFT_N, cycles=FFT_CYCLES, amp=1.2, rip=0.05),
-    "sndr32":  dict(n=32, cycles=7, amp=1.2, rip=0.0),
+    "sndr32":  dict(n=32, cycles=7, amp=1.2, rip=0.0, step=2.0),
 }
-# Every odd M is coprime to 32, so with the phase below an ideal sampler takes the same 32 input
-# values at every M, in another order. The sweep steps the input every 2 ns while tracking, not
-# 8: the 8 ns chords moved held samples across code edges (at ss_cold, 15/32 of fs gave 39.77 dB
-# at 8 ns and 40.53 dB at 2, 1, 0.5 and 0.25 ns).
+# The 32-point records step the input every 2 ns while tracking, not 8: the 8 ns chords moved held
+# samples across code edges (at ss_cold, 15/32 of fs gave 39.77 dB at 8 ns and 40.53 dB at 2, 1,
+# 0.5 and 0.25 ns; at tt, 7/32 of fs 47.61 dB at 8 ns and 48.47 dB at 2 ns). Every odd M is
+# coprime to 32, so with the phase below an ideal sampler takes the same 32 input values at every
+# M, in another order.
 SWEEP = [1, 3, 5, 7, 9, 11, 13, 15]
 RECORDS |= {f"sndr32_f{cycles}": dict(n=32, cycles=cycles, amp=1.2, rip=0.0, step=2.0) for cycles in SWEEP}
 SPUR_BIN    = round(199 * FFT_N / 4096)
