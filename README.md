@@ -5,10 +5,11 @@ the telemetry block of a processor die. It digitises divided core-rail and therm
 while it sits beside switching logic. Full scale is 2.4 V differential peak to peak (1 LSB =
 9.375 mV) from a 1.2 V bench reference, and the main figure is 46 dB SNDR at the typical corner with
 a digital neighbour toggling on its supply. The input is sampled on the top plates through lvt
-transmission gates (with 1.05 pF of MIM across the input pins), the array is binary-weighted
+transmission gates (with 1.05 pF of MIM across the input pins, and bit 1's bottom plates on the
+input while tracking, which sets the held gain just under 1), the array is binary-weighted
 cap_mim_m3_1 (2 x 254 units, drawn in common centroid), its bottom plates are driven from
 vref/vrefn, the comparator is a StrongARM latch with an SR latch, and the synchronous SAR logic is
-SystemVerilog (ten 20 MHz cycles a conversion). The input common-mode range is 0.7 to 1.0 V.
+SystemVerilog (ten 20 MHz cycles a conversion). The input common-mode range is 0.7 V to the lesser of 1.0 V and vdda - 0.72 V.
 
 ```
                          vref ─┬─ (bench reference, 1.2 V) ─┬─ vrefn
@@ -125,7 +126,7 @@ The other targets are listed in the table below.
 | `make cosim`, `make rtl-test`, `make synth` | the SAR logic as a d_cosim library (Verilator), its RTL bench (Icarus), its synthesis alone (Yosys, OpenSTA) |
 | `make flow` | the SAR logic through the stock OpenROAD flow (slow and fast corners, 5 % derate); writes the routed netlist to spice/sar_logic_cells.spice |
 | `make array`, `make pex` | the drawn CDAC's GDS and Magic's DRC; the netgen match and capacitance-only extraction through `signoff extract`, with C_T and the bit weights at tt |
-| `make crossings` | the blocks' benches and the whole converter's dcl and cm_range benches at the crossed corners of crossings/crossings.toml, judged by the project's rows (dc_fit_err, dc_gain_err, cm_fit and cm_over among them) and written to doc/crossings.md (outside CI) |
+| `make crossings [JOBS=N]` | the blocks' benches and the whole converter's dcl and cm_range_stated (the stated common-mode range's ends) benches at the crossed corners of crossings/crossings.toml, N runs at once (2 unless given), judged by the project's rows (dc_fit_err, dc_gain_err, cm_fit and cm_over among them) and written to doc/crossings.md (outside CI) |
 | `make rsource` | the largest source resistance at the slow corners, written to doc/rsource.md (outside CI) |
 
 One bench runs at one corner with `signoff sim signoff/scarp_telem.toml BENCH --corner C [--at
@@ -147,8 +148,8 @@ signoff/pending, the open items that CI prints.
 
 ## 4. Layout of the repository
 
-- `spice/`: the blocks, one a file (tgate, cdac, dac_driver, strongarm, sr_latch, clock_buffer,
-  decap), the analog top sar_core, the product top scarp_telem, the generated size include and the
+- `spice/`: the blocks, one a file (tgate, bit1_sampler, cdac, dac_driver, strongarm, sr_latch,
+  clock_buffer, decap), the analog top sar_core, the product top scarp_telem, the generated size include and the
   routed logic.
 - `rtl/`: the SAR logic and its one-vector wrapper for d_cosim. `flow/`: its synthesis and its
   OpenROAD flow.

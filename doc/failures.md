@@ -122,9 +122,9 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   decision it holds charge for the plate's common mode then, not for the input. Fix: bit 1's
   bottom plate follows the input while the top plate tracks (spice/bit1_sampler.spice), so its
   2 Cu hold no input charge and the held charge is (252 Cu + Cp) vin plus the channel charge.
-  Net gain 0.9928 (ss_cold) to 0.9989 (ff_hot) at the five corners, dcl with +0.5 and -0.5 LSB
-  0.82 and 0.80 LSB at ff_hot and 0.68 and 0.60 at tt, dcl at ff_hot 0.0003 LSB (`signoff sim`
-  of track, dcl_offp, dcl_offn and dcl, commit 5f863ed).
+  Net gain 0.9934 (ss_cold) to 0.9989 (ff_hot) at the five corners (`signoff sim` of track,
+  commit 17bcd69); dcl with +0.5 and -0.5 LSB 0.82 and 0.80 LSB at ff_hot and 0.68 and 0.60 at tt,
+  dcl at ff_hot 0.0003 LSB (`signoff sim` of dcl_offp, dcl_offn and dcl, commit 5f863ed).
 - **The open PMOS switch leaked at hot fast corners with 1.62 V** (design review H1: cm_range at
   fs_hot, 1.42 LSB at 1.0 V of common mode; crossing rows r5_switch_leak 303 nA at fs_hot and
   101 nA at ff_hot_lv, 2 nA budget). Cause: with the input 0.12 V under vdda, the lvt PMOS's gate
@@ -143,6 +143,21 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   commit 5f863ed); dcl at 0.9 V, as before, gave 0.80 LSB at fs_hot and 0.70 at ff_hot_lv
   (commit 8be099a). The block row r5_switch_leak stays missed at the two crossings
   (signoff/pending).
+- **The model's 32-point record missed 46 dB over mismatch at ss_cold** (design review H3, row
+  model_sndr32_samples: 44.49 to 48.07 dB over five samples, four under 46; `signoff sim` of the
+  model at ss_cold with five samples, commit 6f77d73). Cause: the held samples at ss_cold carry
+  the switch's input-dependent lag (held HD3 -49 dBc, track bench), and each sample's comparator
+  offset moves the 32 inputs among the code levels, where the quantisation error and the
+  distortion add. An ideal quantiser on the same record gives 48.8 to 50.9 dB for any offset
+  from -1 to +1 LSB (scratch computation with scarp.spectrum_figures). Tries: (1) bit 1 sampled
+  on its bottom plate (above, adopted): the nominal record at ss_cold went from 47.26 to
+  48.07 dB, the samples' worst from 43.13 to 44.49 dB; (2) the NMOS at 22 and 26 um, now that
+  the net gain has room: held SNDR at ss_cold 47.8 and 48.4 dB against 47.1, held HD3 -49.9 and
+  -50.4 dBc, but C_T at ff_hot 256.10 and 256.20 Cu in the track bench (hand-edited copies of the
+  runs of 17bcd69), past r1_top_plate's 256; (3) the PMOS at 21/0.5 um (above): held SNDR at
+  ss_cold 45.6 dB, worse. The held HD3 falls about 5.5 dB a doubling of switch width (design
+  review G1), and 46 dB over offsets needs about -55 dBc, about twice today's width, which C_T at
+  most 256 Cu does not allow. Not met; the row stays in signoff/pending with its figure.
 
 ## SAR logic, its bench, cosim and synthesis
 
