@@ -322,9 +322,9 @@ full scale, with pi/32 of phase at the first sampling edge and the transistor be
 the same 32 input values in another order, so the ideal quantiser's 50.48 dB holds at every M. The
 sampling network's lag and its level-dependent delay move the held values by amounts that grow
 with the input's slope, and where the moved values fall among the code levels sets the figure, so
-a single record can also lie above the ideal one. In these records the model's input is updated
-every 2 ns while the switches track, against 8 ns in the records of section 7, so at 7/32 of fs
-the two can differ by a code. The table below gives the worst and the mean figure over the
+a single record can also lie above the ideal one. In every 32-point record the model's input is
+updated every 2 ns while the switches track, so the 7/32 point is the sndr32 record itself. The
+table below gives the worst and the mean figure over the
 mismatch samples of each corner.
 
 <!-- generated: frequency -->
