@@ -63,10 +63,12 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - row r6_sample_delay and goal sndr_model_gap_db at tt, the project's goals
        model_gap_ss_cold_db and model_gap_ss_hot_db, CI run; the planted fault
        tests/faults/model_instant_3ns.patch run by hand with ``signoff sim`` (model at tt, nominal):
-       48.95 dB against the transistors' 47.03 dB (CI run), a gap of 1.93 dB over the goal's 1.5,
-       on a patched copy of 01df583
+       48.95 dB against the transistors' 47.03 dB, a gap of 1.93 dB over the goal's 1.5, on a
+       patched copy of 01df583; on the design with bit 1 sampled on its bottom plate, 49.77 dB
+       against 49.94 dB, a gap of 0.17 dB, on a patched copy of f101af8
      - goal met; the fault cannot be a [[fault]] entry, as signoff aims none at a goal (a 'tool:'
-       row in signoff/pending)
+       row in signoff/pending), and on today's design the hand run no longer catches it (a listed
+       miss there)
    * - Second review, case 1: the rows pass with bits 1 and 0 stuck
      - serious
      - dcl's second record at codes 8k + (k mod 8); the logic's fault aimed at the one-corner
