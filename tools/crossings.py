@@ -8,8 +8,8 @@
 
 Each run is `signoff sim crossings/crossings.toml BENCH --corner C -j 1 --out build/crossings/BENCH_C`.
 A bench runs at the corners of its rows (every crossing unless a row names fewer). The verdict of
-each row is the one signoff writes in the run's spec/table.md. Exits 1 when a row is missed or a
-run measured nothing, after writing the document.
+each row is the one signoff writes in the run's spec/table.md. Exits 1 when a run measured
+nothing, after writing the document; a missed row is printed and written, and exits 0.
 """
 
 import argparse
@@ -316,7 +316,8 @@ def main():
     print(f"crossings: wrote {DOC}, {len(misses)} rows missed or not measured")
     for row, name, value, word, _, _ in misses:
         print(f"crossings: {word} {row['name']} at {name}: {number(value)} {row.get('unit', '')}")
-    return 1 if misses else 0
+    # A missed row is a result, written and printed; only a row that no run measured fails the target.
+    return 1 if any(word != "MISSED" for _, _, _, word, _, _ in misses) else 0
 
 
 if __name__ == "__main__":

@@ -126,7 +126,7 @@ The other targets are listed in the table below.
 | `make cosim`, `make rtl-test`, `make synth` | the SAR logic as a d_cosim library (Verilator), its RTL bench (Icarus), its synthesis alone (Yosys, OpenSTA) |
 | `make flow` | the SAR logic through the stock OpenROAD flow (slow and fast corners, 5 % derate); writes the routed netlist to spice/sar_logic_cells.spice |
 | `make array`, `make pex` | the drawn CDAC's GDS and Magic's DRC; the netgen match and capacitance-only extraction through `signoff extract`, with C_T and the bit weights at tt |
-| `make crossings [JOBS=N]` | the blocks' benches and the whole converter's dcl and cm_range_stated (the stated common-mode range's ends) benches at the crossed corners of crossings/crossings.toml, N runs at once (2 unless given), judged by the project's rows (dc_fit_err, dc_gain_err, cm_fit and cm_over among them) and written to doc/crossings.md (outside CI) |
+| `make crossings [JOBS=N]` | the blocks' benches and the whole converter's dcl and cm_range_stated (the stated common-mode range's ends) benches at the crossed corners of crossings/crossings.toml, N runs at once (2 unless given), judged by the project's rows (dc_fit_err, dc_gain_err, cm_fit and cm_over among them) and written to doc/crossings.md; a missed row is listed there and printed, and only a run that measured nothing makes it exit 1 (outside CI) |
 | `make rsource` | the largest source resistance at the slow corners, written to doc/rsource.md (outside CI) |
 
 One bench runs at one corner with `signoff sim signoff/scarp_telem.toml BENCH --corner C [--at
