@@ -137,19 +137,20 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - met
    * - G2: above 1.0 V of common mode the open switch leaks at ss, 1.62 V
      - serious
-     - the stated range is 0.7 to 1.0 V
-     - rows cm_fit and cm_over, CI run
+     - the stated range is 0.7 to 1.0 V, and since H1 at most vdda - 0.72 V (0.9 V at 1.62 V)
+     - rows cm_fit and cm_over, CI run; crossings/crossings.toml at the stated ends
      - met
    * - G3: CI passes 30 minutes once the model and the array land
      - serious
      - every bench prints its CPU time; each planted fault aims at a row with one corner and no
-       mismatch samples (the array's slip at model_dnl_tt, one model run); the system benches keep
+       mismatch samples (the array's slip at model_dnl_tt, one model run), except bit1_input_open,
+       whose row net_gain runs the track bench, about half a CPU-minute, at five corners; the system benches keep
        ngspice's default truncation control with d_cosim (xtrtol) and use KLU, about three times
        faster; a model run takes about 25 CPU-seconds; sweeps are make targets (crossings,
        rsource, fft)
      - the CI run's time and CPU total (README)
-     - 112.3 CPU-minutes and 17 min 31 s on 8 cores (94.1 and 14 min 48 s for the run of 7c5861d,
-       whose benches differ only in the model's noise draws)
+     - 142.5 CPU-minutes and 21 min 43 s on 8 cores (CI run of 0778949, with the rows of H2 and
+       H3 and the bit 1 sampler; 112.3 and 17 min 31 s for the run of b108877)
    * - H1: at fast or skewed devices, 105 C and 1.62 V the open PMOS switch leaks at 1.0 V of
        common mode
      - serious
@@ -160,14 +161,19 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - rows dc_fit_err, dc_gain_err, cm_fit and cm_over of crossings/crossings.toml at the ten
        crossed corners (``make crossings``, doc/crossings.md); the sign-off's cm_fit and cm_over
        at 0.7 and 1.0 V, CI run
-     - [h1_state]
+     - met at the stated range: dc_fit_err at most 0.93 LSB, cm_fit at most 0.79 LSB and cm_over 0
+       at all ten crossed corners (``make crossings`` of 1903585); r5_switch_leak stays missed at
+       ff_hot_lv and fs_hot (101 and 303 nA, signoff/pending, three tries in doc/failures.md)
    * - H2: the held gain above 1 at ff leaves no room for the comparator's offset
      - serious
      - bit 1's bottom plates follow the input while tracking (spice/bit1_sampler.spice), so the
        held charge loses 2 Cu x vin, more than the switches' channel charge adds
      - rows net_gain (bench track, every corner), dc_fit_offset_pos and dc_fit_offset_neg
        (benches dcl_offp and dcl_offn, tt and ff_hot), CI run
-     - [h2_state]
+     - met: net gain 0.9934 (ss_cold) to 0.9989 (ff_hot); dcl with +0.5 and -0.5 LSB 0.68 and
+       0.60 LSB at tt, 0.82 and 0.80 LSB at ff_hot (CI run of 0778949); the planted fault
+       tests/faults/bit1_input_open.patch (bit 1's input switch never closes, net gain 1.0063 at
+       ff_hot) is caught by net_gain (fault bit1_input_open)
    * - H3: the 32-point SNDR is a quantisation lottery
      - moderate
      - the 32-point record judged over the model's mismatch samples; the transistor record with
@@ -176,13 +182,17 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - rows model_sndr32_samples_tt, model_sndr32_samples, sndr_offset_pos, sndr_offset_neg,
        nyq_sndr_ss_cold, model_nyq_sndr_ss_cold and goal model_nyq_gap_ss_cold_db, CI run; the
        datasheet's plot of SNDR against input frequency
-     - [h3_state]
+     - sndr_offset_pos and sndr_offset_neg met (51.16 and 49.96 dB at ff_hot), the model's 30
+       samples at tt met (49.06 dB worst); model_sndr32_samples missed at ss_cold (44.49 dB worst
+       of five, signoff/pending, three tries in doc/failures.md); at 15/32 of fs and ss_cold the
+       transistors give 39.90 dB and the model 39.48 dB (goal met, 0.43 dB); CI run of 0778949
    * - H4: row plate_range measures the edge into DONE
      - moderate
      - plate_range stays printed with its recorded attempts; a new row holds both top plates
        within die vss - 0.2 V and vdda + 0.2 V from the sampling instant to the last strobe
      - row top_plate_range (bench sndr, every corner), CI run
-     - [h4_state]
+     - met: both top plates stay 299 mV or more inside the bounds at every corner (ss_hot worst,
+       CI run of 0778949)
    * - The built converter's repairs: user targets on a fresh clone, the crossed corners'
        configuration
      - moderate
@@ -190,7 +200,7 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
        converts; ``make fft`` makes its folders; CI runs ``make fft N=256`` from the clean clone
        first; the crossed corners' configuration is crossings/crossings.toml, outside signoff/
      - .ci/run (CI run); ``make tran``, ``make tran CORNER=ss TEMP=0 VDD=1.62`` and
-       ``make fft N=4096`` on a fresh clone ([fresh_clone_run])
+       ``make fft N=4096`` on a fresh clone (clone of a5533a4: 49.94 dB, 49.35 dB and 48.07 dB, each exit 0)
      - fixed
    * - The plan's third step: the model, the logic's bench around it and the logic's flow
      - serious

@@ -25,36 +25,36 @@ SystemVerilog (ten 20 MHz cycles a conversion). The input common-mode range is 0
 
 ## 1. Results
 
-Every figure below is from one run: `bash .ci/run` on a clean clone of commit b108877 with an
-empty HOME, 2026-12-25 (`signoff run signoff/scarp_telem.toml`, verdict SIGNOFF OPEN; 17 min 31 s on 8
-cores, 112.3 CPU-minutes in all). The array is its capacitance-only extraction in every bench; the
-other blocks are their schematics with estimated wire loads, and the power bench runs the routed
-logic at transistor level. The model rows are the real-number model's, its parameters from the same
-corner's and sample's block simulations. The datasheet, doc/datasheet.md, gives every row at every
-corner with its margin.
+Every figure below is from one run: `bash .ci/run` on a clean clone of commit 0778949 with an
+empty HOME, 2026-12-25 (`signoff run signoff/scarp_telem.toml`, verdict SIGNOFF OPEN; 21 min 43 s
+on 8 cores, 142.5 CPU-minutes in all). The array is its capacitance-only extraction in every bench;
+the other blocks are their schematics with estimated wire loads, and the power bench runs the
+routed logic at transistor level. The model rows are the real-number model's, its parameters from
+the same corner's and sample's block simulations. The datasheet, doc/datasheet.md, gives every row
+at every corner with its margin.
 
 The specification's rows and the project's own rows are listed with the worst figure of the run.
 
 | row (limit) | worst figure | where | state |
 |---|---|---|---|
-| dc_fit_err (at most 1 LSB) | 0.891509 LSB | tt, 5 values from 0.00026751 to 0.89151 | met |
-| dc_gain_err (at least -5, at most 5 %) | 0.707901 % | ff_hot, 5 values from -3.5191e-05 to 0.7079 | met |
-| sndr (at least 46 dB) | 47.0265 dB | tt | met |
+| dc_fit_err (at most 1 LSB) | 0.930446 LSB | ff_cold, 5 values from 0.00026751 to 0.93045 | met |
+| dc_gain_err (at least -5, at most 5 %) | -0.801904 % | ss_cold, 5 values from -0.8019 to -3.5191e-05 | met |
+| sndr (at least 46 dB) | 49.9428 dB | tt | met |
 | ripple_shift (at most 1 LSB) | 0 LSB | tt, 5 values from 0 to 0 | met |
-| settle_err (at most 0.25 LSB) | 0.0263648 LSB | ss_hot, 2 values from 0.0053333 to 0.026365 | met |
-| power (at most 250 uW) | 73.17018 uW | tt | met |
+| settle_err (at most 0.25 LSB) | 0.0273067 LSB | ss_hot, 2 values from 0.00512 to 0.027307 | met |
+| power (at most 250 uW) | 74.15681 uW | tt | met |
 | logic_bench (at most 0 failures) | 0 failures | tt | met |
 | flow_violations (at most 0 violations) | 0 violations | tt | met |
 | flow_setup_slack (at least 0 ns) | 0.164 ns | tt | met |
 | flow_hold_slack (at least 0 ns) | 0.167 ns | tt | met |
-| model_dnl (at most 0.5 LSB) | 0.23728 LSB | tt sample 16, 30 values from 0.14475 to 0.23728 | met |
-| model_inl (at most 0.75 LSB) | 0.241065 LSB | tt sample 13, 30 values from 0.15624 to 0.24107 | met |
+| model_dnl (at most 0.5 LSB) | 0.232556 LSB | tt sample 25, 30 values from 0.1476 to 0.23256 | met |
+| model_inl (at most 0.75 LSB) | 0.2375 LSB | tt sample 25, 30 values from 0.14993 to 0.2375 | met |
 | model_missing (at most 0 codes) | 0 codes | tt sample 1, 30 values from 0 to 0 | met |
-| model_spur (at least 55 dB) | 79.5054 dB | tt sample 2, 25 values from 79.505 to 99.595 | met |
+| model_spur (at least 55 dB) | 77.1197 dB | ff_hot sample 5, 25 values from 77.12 to 97.688 | met |
 | rtl_failures (at most 0 failures) | 0 failures | tt | met |
 | cosim_failures (at most 0 failures) | 0 failures | tt | met |
 | aggressor_form (at most 1 %) | 0 % | tt | met |
-| r1_top_plate (at most 256 Cu) | 255.7068 Cu | ff_hot, 5 values from 255.22 to 255.71 | met |
+| r1_top_plate (at most 256 Cu) | 255.7069 Cu | ff_hot, 5 values from 255.22 to 255.71 | met |
 | r2_code244 (at most 1 LSB) | 1 LSB | tt | met |
 | r3_comparator_noise (at most 0.85 mV) | 0.5663 mV | tt | met |
 | r3_comparator_noise_hot (at most 0.85 mV) | 0.673 mV | ss_hot | met |
@@ -65,37 +65,53 @@ The specification's rows and the project's own rows are listed with the worst fi
 | r5_switch_ron (at most 2000 Ohm) | 1111.04 Ohm | ss_cold, 2 values from 809.26 to 1111 | met |
 | r5_switch_leak (at most 2 nA) | 1.23635 nA | ss_hot, 2 values from 0.050543 to 1.2364 | met |
 | dac_tau (at most 3 ns) | 1.83498 ns | ss_cold, 2 values from 1.7627 to 1.835 | met |
-| sndr_corners (at least 47 dB) | 47.0265 dB | tt, 5 values from 47.026 to 49.984 | met |
-| plate_range (at most 100 mV) | 491.9468 mV | ff_cold, 5 values from 440.97 to 491.95, 5 outside | open (signoff/pending) |
-| cm_fit (at most 1 LSB) | 0.58752 LSB | ff_hot, 3 values from 0.00015271 to 0.58752 | met |
+| sndr_corners (at least 47 dB) | 48.0676 dB | ss_cold, 5 values from 48.068 to 49.943 | met |
+| plate_range (at most 100 mV) | 477.2685 mV | ff_hot, 5 values from 429.6 to 477.27, 5 outside | open (signoff/pending) |
+| net_gain (at most 1) | 0.99888 | ff_hot, 5 values from 0.99336 to 0.99888 | met |
+| dc_fit_offset_pos (at most 1 LSB) | 0.821355 LSB | ff_hot, 2 values from 0.68337 to 0.82135 | met |
+| dc_fit_offset_neg (at most 1 LSB) | 0.798011 LSB | ff_hot, 2 values from 0.59861 to 0.79801 | met |
+| top_plate_range (at least 0 mV) | 298.8804 mV | ss_hot, 5 values from 298.88 to 479.44 | met |
+| cm_fit (at most 1 LSB) | 0.792866 LSB | ff_hot, 3 values from 0.57951 to 0.79287 | met |
 | cm_over (at most 0 conversions) | 0 conversions | ss_cold, 3 values from 0 to 0 | met |
-| model_dnl_tt (at most 0.5 LSB) | 0.15266 LSB | tt | met |
-| offset, stretch (at most 2 LSB) | 1.0625 LSB | tt sample 11, 30 values from 0.0625 to 1.0625 | met |
-| model_sndr_slow, stretch (at least 47 dB) | 49.0472 dB | ss_hot, 2 values from 49.047 to 49.278 | met |
-| model_sndr32, stretch (no limit) | 47.6064 dB | tt | printed |
-| r2_quiet_sndr, stretch (no limit) | 47.0265 dB | tt | printed |
-| r6_sample_delay, stretch (no limit) | 1.0126 ns | tt | printed |
-| sndr_ss_cold, stretch (no limit) | 47.2578 dB | ss_cold | printed |
-| sndr_ss_hot, stretch (no limit) | 48.8014 dB | ss_hot | printed |
-| model_sndr32_ss_cold, stretch (no limit) | 47.2578 dB | ss_cold | printed |
-| model_sndr32_ss_hot, stretch (no limit) | 49.0036 dB | ss_hot | printed |
-| goal sndr_model_gap_db | 0.5799 (at most 1.5) | tt | met |
-| goal r2_sndr_gap_db | 0 (at most 0.5) | tt | met |
-| goal model_gap_ss_cold_db | 0 (at most 1.5) | ss_cold | met |
-| goal model_gap_ss_hot_db | 0.2022 (at most 1.5) | ss_hot | met |
+| model_dnl_tt (at most 0.5 LSB) | 0.183122 LSB | tt | met |
+| model_sndr32_samples_tt (at least 46 dB) | 49.061 dB | tt sample 16, 30 values from 49.061 to 50.792 | met |
+| model_sndr32_samples (at least 46 dB) | 44.4873 dB | ss_cold sample 1, 25 values from 44.487 to 50.792, 4 outside | open (signoff/pending) |
+| sndr_offset_pos (at least 47 dB) | 51.1619 dB | ff_hot | met |
+| sndr_offset_neg (at least 47 dB) | 49.964 dB | ff_hot | met |
+| offset, stretch (at most 2 LSB) | 1.1875 LSB | tt sample 13, 30 values from 0.0625 to 1.1875 | met |
+| model_sndr_slow, stretch (at least 47 dB) | 49.1974 dB | ss_cold, 2 values from 49.197 to 49.35 | met |
+| model_sndr32, stretch (no limit) | 49.3145 dB | tt | printed |
+| r2_quiet_sndr, stretch (no limit) | 49.9428 dB | tt | printed |
+| r6_sample_delay, stretch (no limit) | 1.0237 ns | tt | printed |
+| sndr_ss_cold, stretch (no limit) | 48.0676 dB | ss_cold | printed |
+| sndr_ss_hot, stretch (no limit) | 48.2387 dB | ss_hot | printed |
+| model_sndr32_ss_cold, stretch (no limit) | 48.0676 dB | ss_cold | printed |
+| model_sndr32_ss_hot, stretch (no limit) | 48.5184 dB | ss_hot | printed |
+| nyq_sndr_ss_cold, stretch (no limit) | 39.9023 dB | ss_cold | printed |
+| model_nyq_sndr_ss_cold, stretch (no limit) | 39.4758 dB | ss_cold | printed |
+| goal sndr_model_gap_db | 0.6283 (at most 1.5) |  | met |
+| goal r2_sndr_gap_db | 0 (at most 0.5) |  | met |
+| goal model_gap_ss_cold_db | 0 (at most 1.5) |  | met |
+| goal model_gap_ss_hot_db | 0.2797 (at most 1.5) |  | met |
+| goal model_nyq_gap_ss_cold_db | 0.4265 (at most 1.5) |  | met |
 
 The sndr record at each corner (row sndr_corners, at least 47 dB), with the same run's other
 figures, is given below.
 
 | corner | SNDR (dB) | SFDR (dB) | ENOB | HD3 (dBc, budget -52) | plate excursion (mV) | dc_fit_err (LSB) | gain error (%) | C_T (Cu) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 47.03 | 53.09 | 7.52 | -65.3 | 473 | 0.89 | 0.13 | 255.40 |
-| ss_cold | 47.26 | 49.05 | 7.56 | -49.0 | 459 | 0.00 | -0.00 | 255.22 |
-| ss_hot | 48.80 | 52.32 | 7.81 | -52.3 | 441 | 0.00 | -0.00 | 255.33 |
-| ff_cold | 49.78 | 56.11 | 7.98 | -59.3 | 492 | 0.81 | 0.62 | 255.60 |
-| ff_hot | 49.98 | 56.01 | 8.01 | -62.8 | 492 | 0.77 | 0.71 | 255.71 |
+| tt | 49.94 | 56.59 | 8.00 | -58.7 | 470 | 0.74 | -0.38 | 255.40 |
+| ss_cold | 48.07 | 49.90 | 7.69 | -49.9 | 451 | 0.65 | -0.80 | 255.22 |
+| ss_hot | 48.24 | 50.97 | 7.72 | -51.0 | 430 | 0.54 | -0.71 | 255.33 |
+| ff_cold | 48.18 | 53.97 | 7.71 | -59.3 | 473 | 0.93 | -0.05 | 255.60 |
+| ff_hot | 48.69 | 53.29 | 7.80 | -62.5 | 477 | 0.00 | -0.00 | 255.71 |
 
-Other figures of the same run: power 73.2 uW at tt (vdda 4.6, vddd 30.4, vref 38.1 uW); the quiet sndr record (no aggressor) 47.03 dB at tt; sampling instant 1.01 ns after the clock's falling edge at tt; comparator noise 0.57 mV at tt and 0.67 mV at ss_hot against the 0.85 mV injected. Every sndr record has 4 samples at code 0 or 255. The largest source resistance is in doc/rsource.md and the crossed corners in doc/crossings.md, each with its own run.
+Other figures of the same run: power 74.2 uW at tt (vdda 5.3, vddd 30.7, vref 38.2 uW); the quiet
+sndr record (no aggressor) 49.94 dB at tt; sampling instant 1.02 ns after the clock's falling edge
+at tt; comparator noise 0.57 mV at tt and 0.67 mV at ss_hot against the 0.85 mV injected; net gain
+of the sampling network 0.9934 (ss_cold) to 0.9989 (ff_hot). The sndr records have 0 to 2 samples
+at code 0 or 255 (2 at ff_hot). The largest source resistance is in doc/rsource.md and the crossed
+corners in doc/crossings.md (`make crossings` of 1903585, the same circuit), each with its own run.
 
 ## 2. Commands
 
