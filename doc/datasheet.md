@@ -287,18 +287,19 @@ waits more than 13 time constants. The errors at each strobe at ss_cold are plot
 ### 6.4 Bit 1 sampled on its bottom plate
 
 When the switches open, their channel charge reaches the held top plates in proportion to the
-input, because the NMOS's and the PMOS's slopes add. That raised the held gain to 1.007 at ff, and
-with C_T at most 256 Cu the range has only about 0.1 % to spare above full scale, so with 0.5 LSB
-of input offset the top codes clipped (design review H2). While the top plates track, bit 1's
-bottom plates (2 Cu a side) therefore follow the input through a small switch of their own
-(bit1_sampler), and their drivers take them back 1.6 to 4.1 ns after the sampling instant. Bit 1
-then holds no input charge, and the charge that the conversion compares is (252 Cu + Cp) vin plus
-the channel charge. The net gain (held gain times C_T / 256 Cu, track bench) is 0.993 to 0.999 at
-the five corners (row net_gain, at most 1.000, CI run). With 0.5 LSB of offset added to the input
-the DC records stay within 0.82 LSB of their lines at tt and ff_hot (rows
-dc_fit_offset_pos and dc_fit_offset_neg, limit 1 LSB, CI run). A dummy switch would not do this,
-because its channel forms after the instant and its charge then follows the plate's common mode
-at each decision, not the input.
+input, because the NMOS's and the PMOS's slopes add. That raised the held gain to 1.007 at ff_hot
+(track bench, commit 8be099a), and with C_T at most 256 Cu the range has only about 0.1 % to spare
+above full scale, so with 0.5 LSB of input offset the top codes clipped (design review H2). While
+the top plates track, bit 1's bottom plates (2 Cu a side) therefore follow the input through a
+small switch of their own (bit1_sampler), and their drivers take them back 1.6 to 4.1 ns after
+the sampling instant (a scratch deck of the cell alone with 0.45 pF on the plate, at ss_cold, tt,
+ff_cold, fs_cold and sf_cold). Bit 1 then holds no input charge, and the charge that the
+conversion compares is (252 Cu + Cp) vin plus the channel charge. The net gain (held gain times
+C_T / 256 Cu, track bench) is 0.993 to 0.999 at the five corners (row net_gain, at most 1.000,
+CI run). With 0.5 LSB of offset added to the input the DC records stay within 0.82 LSB of their
+lines at tt and ff_hot (rows dc_fit_offset_pos and dc_fit_offset_neg, limit 1 LSB, CI run). A
+dummy switch would not do this, because its channel forms after the instant and its charge then
+follows the plate's common mode at each decision, not the input.
 
 ## 7. Real-number model
 
@@ -309,7 +310,8 @@ it converts in Icarus. Its equations are listed below.
   on the switch, the input network and the array at 13 levels.
 - Sampling: the held plate is the input at the effective instant t_logic + delay(v) after the clock
   edge, plus the charge that the opening switches leave on it, inj(v), plus what the track has not
-  settled, plus kT/C. delay(v) and inj(v) come from openings on rising and falling ramps.
+  settled, plus kT/C. delay(v) and inj(v) come from openings on rising and falling ramps, read
+  45 ns later, so inj(v) holds bit 1's return from the input to its driver too (section 6.4).
 - Conversion: each plate moves by w_k (vref - vrefn) for each bit k that changes, w_k = C_k / C_T
   of its side from an AC run of the extracted array, settling on the driver's time constant, and by
   its coupling from vdda.
