@@ -26,11 +26,12 @@ $(SETUP): requirements.txt
 	touch $@
 setup: $(SETUP)
 
-# sizing tables (ngspice) and the size include (Python)
+# sizing tables (ngspice) and the size include (Python); the drivers are sized on the array's
+# extracted plates
 tables: $(SETUP)
 	$(PYTHON) tools/tables.py
 
-size: tables
+size: tables pex
 	$(PYTHON) tools/size.py
 
 include mk/logic.mk
