@@ -30,7 +30,7 @@ The main figures are listed below, at the typical corner unless a corner is name
 | power at 2 MS/s | 74.2 uW (limit 250) | CI run, row power |
 | untrimmed offset (30 mismatch samples) | 1.19 LSB worst (limit 2) | CI run, row offset |
 | input common-mode range | 0.7 V to the lesser of 1.0 V and vdda - 0.72 V (0.7 to 0.9 V at 1.62 V) | CI run, rows cm_fit and cm_over; doc/crossings.md (`make crossings`) |
-| largest source resistance | 1410 Ohm (ss_hot) | doc/rsource.md (`make rsource`) |
+| largest source resistance | 1365 Ohm (ss_hot) | doc/rsource.md (`make rsource` of 155dbcd) |
 
 ## 2. Block diagram
 
@@ -386,8 +386,9 @@ at 105 C a fast lvt PMOS, open with its gate on vdda, leaks into the held plate 
 1.0 V every code converts within 0.79 LSB of one line and over-range inputs read 0 or 255
 at ss_cold, ss_hot and ff_hot (rows cm_fit and cm_over, CI run). At the ends of the stated range
 the same holds at every crossed corner, fs_hot, ff_hot_lv and sf_hot at 1.62 V included, and the
-DC records of dc_fit_err and dc_gain_err are met there too (doc/crossings.md, `make crossings`). The source resistance on each input pin must be at most 1410 Ohm (ss_hot)
-(doc/rsource.md, `make rsource`).
+DC records of dc_fit_err and dc_gain_err are met there too (doc/crossings.md, `make crossings`
+of 1903585). The source resistance on each input pin must be at most 1365 Ohm (ss_hot)
+(doc/rsource.md, `make rsource` of 155dbcd).
 
 Power at 2 MS/s at tt is given by supply in the table below (CI run, row power). The SAR logic is
 its routed netlist at transistor level.
