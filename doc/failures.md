@@ -152,12 +152,15 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   from -1 to +1 LSB (scratch computation with scarp.spectrum_figures). Tries: (1) bit 1 sampled
   on its bottom plate (above, adopted): the nominal record at ss_cold went from 47.26 to
   48.07 dB, the samples' worst from 43.13 to 44.49 dB; (2) the NMOS at 22 and 26 um, now that
-  the net gain has room: held SNDR at ss_cold 47.8 and 48.4 dB against 47.1, held HD3 -49.9 and
-  -50.4 dBc, but C_T at ff_hot 256.10 and 256.20 Cu in the track bench (hand-edited copies of the
-  runs of 17bcd69), past r1_top_plate's 256; (3) the PMOS at 21/0.5 um (above): held SNDR at
-  ss_cold 45.6 dB, worse. The held HD3 falls about 5.5 dB a doubling of switch width (design
-  review G1), and 46 dB over offsets needs about -55 dBc, about twice today's width, which C_T at
-  most 256 Cu does not allow. Not met; the row stays in signoff/pending with its figure.
+  the net gain has room (track bench at ss_cold and ff_hot, hand-edited copies of the runs of
+  17bcd69): held SNDR at ss_cold 47.8 and 48.4 dB against 47.1, held HD3 -49.9 and -50.4 dBc, but
+  the held record through an ideal quantiser fell from 46.81 to 45.76 dB at both widths, and the
+  track bench's C_T at ff_hot rose to 256.10 and 256.20 Cu (256.0 for 18 um, where ctop reads
+  255.71; ctop and the model's samples were not run on these widths). Not adopted; (3) the PMOS
+  at 21/0.5 um (above): held SNDR at ss_cold 45.6 dB, worse. By estimate from the held HD3's fall
+  of about 5.5 dB a doubling of switch width (design review G1), 46 dB over offsets needs about
+  -55 dBc, about twice today's width, beyond r1_top_plate's margin of 0.29 Cu. Not met; the row
+  stays in signoff/pending with its figure.
 
 ## SAR logic, its bench, cosim and synthesis
 
