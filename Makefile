@@ -15,7 +15,7 @@ export TMPDIR := /tmp
 
 SETUP := build/.setup
 
-.PHONY: all setup tables size tran fft array pex crossings rsource test pytest signoff clean
+.PHONY: all setup tables size tran fft array layout pex crossings rsource test pytest signoff clean
 all: tran
 
 # ---- setup and sizing ------------------------------------------------------------------------
@@ -44,7 +44,7 @@ include mk/logic.mk
 # when the run wrote no codes.
 TRAN_CORNER = $(or $(filter-out tt ss ff,$(CORNER)),$(if $(filter ss ff,$(CORNER)),$(CORNER)_cold,tt))
 TRAN_DIR    = build/run/tran-$(CORNER)$(if $(TEMP),-$(TEMP)C)$(if $(VDD),-$(VDD)V)
-tran: $(SETUP) cosim array
+tran: $(SETUP) cosim array layout
 	rm -rf $(TRAN_DIR)
 	mkdir -p $(dir $(TRAN_DIR))
 	signoff sim signoff/scarp_telem.toml sndr --corner $(TRAN_CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
@@ -55,7 +55,7 @@ tran: $(SETUP) cosim array
 # fft: the model bench at one corner, nominal, with N points in its sndr and spur records; the
 # spur record's spectrum goes to build/fft/CORNER/spectrum.png.
 FFT_DIR = build/fft/$(CORNER)
-fft: $(SETUP) cosim array
+fft: $(SETUP) cosim array layout
 	rm -rf $(FFT_DIR)
 	mkdir -p $(dir $(FFT_DIR))
 	MODEL_FFT_N=$(N) signoff sim signoff/scarp_telem.toml model --corner $(TRAN_CORNER) --samples 0 -j 1 \
@@ -69,8 +69,34 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 # GDS and Magic's full-rule DRC
 array: $(SETUP)
 	$(PYTHON) layout/cdac.py --out $(CDAC_GDS)
-	CDAC_GDS=$(CDAC_GDS) $(MAGIC) layout/drc.tcl > build/layout/drc.log 2>&1; status=$$?; \
+	LAYOUT_GDS=$(CDAC_GDS) LAYOUT_CELL=cdac $(MAGIC) layout/drc.tcl > build/layout/drc.log 2>&1; status=$$?; \
 	  grep '^drc' build/layout/drc.log; exit $$status
+
+# ---- the drawn blocks around the array ----------------------------------------------------------
+# Each block's script places the kit's devices from Magic's generator with their schematic sizes
+# and writes build/layout/BLOCK.gds; Magic's full-rule DRC then runs on each.
+BLOCKS := tgate strongarm sr_latch clock_buffer dac_driver
+
+layout: $(BLOCKS:%=build/layout/%.drc)
+
+# the GDS are kept: the sign-off reads them
+.SECONDARY: $(BLOCKS:%=build/layout/%.gds)
+
+# tgate: gdstk wires round the generator's devices (layout/kit.py)
+build/layout/tgate.gds: layout/tgate.py layout/kit.py spice/tgate.spice spice/sizes.spice | $(SETUP)
+	$(PYTHON) layout/tgate.py --out $@
+
+# Magic exits 0 after an error in a script, so the old GDS goes first and the log is read.
+build/layout/%.gds: layout/%.tcl layout/netlist.tcl spice/%.spice spice/sizes.spice
+	mkdir -p build/layout
+	rm -f $@
+	LAYOUT_OUT=$@ $(MAGIC) layout/$*.tcl > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+	! grep -q '^Error parsing' build/layout/$*.log || { tail -n 20 build/layout/$*.log; rm -f $@; exit 1; }
+	test -s $@
+
+build/layout/%.drc: build/layout/%.gds layout/drc.tcl
+	LAYOUT_GDS=$< LAYOUT_CELL=$* $(MAGIC) layout/drc.tcl > $@.log 2>&1; status=$$?; \
+	  sed 's/^/$*: /' $@.log | grep ': drc'; [ $$status -eq 0 ] && mv $@.log $@
 
 # LVS against spice/cdac.spice, extraction, C_T and bit weights at tt
 pex: array
@@ -79,19 +105,21 @@ pex: array
 
 # ---- outside CI -------------------------------------------------------------------------------
 # block benches at the crossed corners: doc/crossings.md
-crossings: $(SETUP) cosim array
+crossings: $(SETUP) cosim array layout
 	$(PYTHON) tools/crossings.py $(if $(JOBS),--jobs $(JOBS))
 
 # largest source resistance at the slow corners: doc/rsource.md
-rsource: $(SETUP) array
+rsource: $(SETUP) array layout
 	$(PYTHON) tools/rsource.py
 
 # ---- tests and sign-off ----------------------------------------------------------------------
-pytest: $(SETUP) pex
+pytest: $(SETUP) pex layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP) cosim array
+# the drawn blocks alone, then the converter
+signoff: $(SETUP) cosim array layout
 	signoff run signoff/cdac.toml
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run signoff/scarp_telem.toml
 
 test: pytest rtl-test signoff

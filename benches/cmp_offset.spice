@@ -41,6 +41,10 @@ xsr outp outn q qb vddc 0 sr_latch
 cq q 0 2f
 cqb qb 0 2f
 .ic v(q)={vdd} v(qb)=0
+* a second latch, both inputs high as in reset, for its input capacitance
+vlsb ls_b 0 dc {vdd} ac 1
+vlrb lr_b 0 dc {vdd}
+xsrc ls_b lr_b lq lqb vddc 0 sr_latch
 
 * ---- control --------------------------------------------------------------------------------
 .control
@@ -48,10 +52,11 @@ set noaskquit
 op
 let v0 = v(vddc)
 set vddv = "$&v0"
-* sr_latch input capacitance on each strongarm output
-let v0 = @m.xsr.xbs1n.msky130_fd_pr__nfet_01v8[cgg] + @m.xsr.xbs1p.msky130_fd_pr__pfet_01v8[cgg]
-let clatch_ff = 1e15*v0
+* sr_latch input capacitance on each strongarm output, from its input current at 1 MHz
+ac lin 1 1meg 1meg
+let clatch_ff = 1e15*abs(imag(i(vlsb)))/(2*pi*1e6)
 echo "clatch_ff = $&clatch_ff"
+destroy $curplot
 let vh = 0.5*$vddv
 set vhs = "$&vh"
 * offset: two bisections, cmp left at 1 and at 0 before each trial

@@ -1,7 +1,9 @@
 comparator: strongarm S-curve noise (erf fit in comparator_post.py), decision delay, input capacitance
 * ---------------------------------------------------------------------------------------------
-* comparator.spice: strongarm S-curve noise, delay and input capacitance
+* comparator.spice: strongarm S-curve noise, read by node on any netlist
 * ---------------------------------------------------------------------------------------------
+* The comparator bench with its noise densities read from the forced nodes, not from the
+* devices' names: an extracted netlist numbers its devices and splits a device into fingers.
 * The strongarm alone, as the S-curve needs it: an ideal strobe with 50 ps edges (about the
 * clock_buffer's) and 1 fF on each output for the sr_latch's input (0.89 fF at tt, cmp_offset).
 * The buffer and latch would triple the S-curve's CPU time and take no part in the decision.
@@ -67,19 +69,27 @@ bodiff odiff 0 v = abs(v(outp)-v(outn))
 
 * ---- .noise bias forcing --------------------------------------------------------------------
 * xp, xn, tail and the outputs forced through 1 ohm to their sampled voltages (1e12 ohm, open, in
-* the transients). The weights 1, 1, 3, 7, 7 give every device a known, non-zero gain, the
-* difference of its terminals' weights, so its own part is read from the per-device vectors.
-rf_xp xp f_xp 1e12
+* the transients), and noiseless. A branch's noise current between two forced nodes flows
+* through their two 1 ohm resistors, so the sense (a 0/1 weight on each node) sees each branch squared by the
+* difference of its nodes' weights. Nine weightings give every branch's density by node pair,
+* the parallel fingers of one device together.
+rf_xp xp f_xp 1e12 noisy=0
 vf_xp f_xp 0 dc 0
-rf_xn xn f_xn 1e12
+rf_xn xn f_xn 1e12 noisy=0
 vf_xn f_xn 0 dc 0
-rf_tail tail f_tail 1e12
+rf_tail tail f_tail 1e12 noisy=0
 vf_tail f_tail 0 dc 0
-rf_outp outp f_outp 1e12
+rf_outp outp f_outp 1e12 noisy=0
 vf_outp f_outp 0 dc 0
-rf_outn outn f_outn 1e12
+rf_outn outn f_outn 1e12 noisy=0
 vf_outn f_outn 0 dc 0
-bsense sense 0 v = v(xp,f_xp) + v(xn,f_xn) + 3*v(tail,f_tail) + 7*v(outp,f_outp) + 7*v(outn,f_outn)
+vw_t w_t 0 dc 0
+vw_p w_p 0 dc 0
+vw_n w_n 0 dc 0
+vw_op w_op 0 dc 0
+vw_on w_on 0 dc 0
+bsense sense 0 v = v(w_t)*v(tail,f_tail) + v(w_p)*v(xp,f_xp) + v(w_n)*v(xn,f_xn)
++ + v(w_op)*v(outp,f_outp) + v(w_on)*v(outn,f_outn)
 
 * ---- noise injection ------------------------------------------------------------------------
 * Each conducting device gets its channel noise as a seeded current, drain to source: steps of ts,
@@ -140,8 +150,6 @@ let v0 = v(p_nrep)
 set nrepv = "$&v0"
 let v0 = v(p_tsdiv)
 set tsdivv = "$&v0"
-let v0 = @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[cgg]
-set cgg_reset = "$&v0"
 ac lin 1 10meg 10meg
 let v0 = abs(imag(i(vacp)))/(2*pi*1e7)
 set cin_reset = "$&v0"
@@ -174,7 +182,6 @@ alter vdmode dc = 1
 delete all
 * noiseless delay run
 save v(strobe) v(ocm) v(odiff) v(outp) v(outn) v(xp) v(xn) v(tail)
-+ @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[cgg]
 tran 10p 140n
 let vh = 0.5*$vddv
 let v90 = 0.9*$vddv
@@ -192,8 +199,6 @@ meas tran b_xn find v(xn) at=$&tint
 meas tran b_tail find v(tail) at=$&tint
 meas tran b_outp find v(outp) at=$&tint
 meas tran b_outn find v(outn) at=$&tint
-meas tran gm_m1 find @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] at=$&tint
-meas tran cgg_int find @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[cgg] at=$&tint
 * reset bias
 meas tran r_xp find v(xp) at=70n
 set r_xps = "$&r_xp"
@@ -205,16 +210,6 @@ meas tran r_outp find v(outp) at=70n
 set r_outps = "$&r_outp"
 meas tran r_outn find v(outn) at=70n
 set r_outns = "$&r_outn"
-set gm_m1s = "$&gm_m1"
-* input capacitance, the larger of reset and integration
-let cin_ff = 1e15*max($cin_reset, cgg_int)
-let cin_reset_ff = 1e15*$cin_reset
-let cgg_reset_ff = 1e15*$cgg_reset
-let cin_int_ff = 1e15*cgg_int
-echo "cin_ff = $&cin_ff"
-echo "cin_reset_ff = $&cin_reset_ff"
-echo "cgg_reset_ff = $&cgg_reset_ff"
-echo "cin_int_ff = $&cin_int_ff"
 * integration-phase densities: strobe high, nodes forced
 alter vdmode dc = 0
 alter vchold dc = $vddv
@@ -228,27 +223,93 @@ alter rf_xn = 1
 alter rf_tail = 1
 alter rf_outp = 1
 alter rf_outn = 1
-* no save list from here: .noise then keeps every device's contribution
 delete all
+* input capacitance and the pair's gm at the integration bias: inp's current, and xp's
+* current into its 1 ohm
+ac lin 1 10meg 10meg
+let v0 = abs(imag(i(vacp)))/(2*pi*1e7)
+set cin_int = "$&v0"
+let v0 = abs(real(v(xp,f_xp)))
+set gm_m1s = "$&v0"
+let cin_ff = 1e15*max($cin_reset, $cin_int)
+let cin_reset_ff = 1e15*$cin_reset
+let cin_int_ff = 1e15*$cin_int
+echo "cin_ff = $&cin_ff"
+echo "cin_reset_ff = $&cin_reset_ff"
+echo "cin_int_ff = $&cin_int_ff"
+* Sensed nodes and what each sees (branches: t tail-0, a xp-tail, b xn-tail, c outp-xp,
+* d outn-xn, e outp-vdd, f outn-vdd, g xp-vdd, h xn-vdd):
+* t: t+a+b; p: a+c+g; n: b+d+h; op: c+e; on: d+f; pp (xp, outp): a+e+g; nn: b+f+h;
+* tp (tail, xp): t+b+c+g; tn: t+a+d+h.
+alter vw_t dc = 1
 noise v(sense) vacp lin 1 1g 1g 1
-* density / (gain x 1 ohm); gains: tail 3, m1 m2 |1-3| = 2, m3 m4 |7-1| = 6, m5 m6 7
-let v0 = ("onoise.m.xcmp.xmt.msky130_fd_pr__nfet_01v8.id"/3)^2
-set s_mt = "$&v0"
-let v0 = ("onoise.m.xcmp.xm1.msky130_fd_pr__nfet_01v8.id"/2)^2
+let v0 = onoise_spectrum^2
+set q_t = "$&v0"
+alter vw_t dc = 0
+alter vw_p dc = 1
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_p = "$&v0"
+alter vw_op dc = 1
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_pp = "$&v0"
+alter vw_p dc = 0
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_op = "$&v0"
+alter vw_op dc = 0
+alter vw_on dc = 1
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_on = "$&v0"
+alter vw_n dc = 1
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_nn = "$&v0"
+alter vw_on dc = 0
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_n = "$&v0"
+alter vw_t dc = 1
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_tn = "$&v0"
+alter vw_n dc = 0
+alter vw_p dc = 1
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_tp = "$&v0"
+* integration-phase branch densities (g and h, the reset pfets, are off)
+let v0 = max(($q_t + $q_p - $q_tp)/2, 0)
 set s_m1 = "$&v0"
-let v0 = ("onoise.m.xcmp.xm2.msky130_fd_pr__nfet_01v8.id"/2)^2
+let v0 = max(($q_t + $q_n - $q_tn)/2, 0)
 set s_m2 = "$&v0"
-let v0 = ("onoise.m.xcmp.xm3.msky130_fd_pr__nfet_01v8.id"/6)^2
+let v0 = max(($q_p + $q_op - $q_pp)/2, 0)
 set s_m3 = "$&v0"
-let v0 = ("onoise.m.xcmp.xm4.msky130_fd_pr__nfet_01v8.id"/6)^2
+let v0 = max(($q_n + $q_on - $q_nn)/2, 0)
 set s_m4 = "$&v0"
-let v0 = ("onoise.m.xcmp.xm5.msky130_fd_pr__pfet_01v8.id"/7)^2
+let v0 = max($q_op - $s_m3, 0)
 set s_m5 = "$&v0"
-let v0 = ("onoise.m.xcmp.xm6.msky130_fd_pr__pfet_01v8.id"/7)^2
+let v0 = max($q_on - $s_m4, 0)
 set s_m6 = "$&v0"
-* flicker at 1 MHz
+let v0 = max($q_t - $s_m1 - $s_m2, 0)
+set s_mt = "$&v0"
+* flicker at 1 MHz: the pair branch a there, less its thermal part
+alter vw_p dc = 0
 noise v(sense) vacp lin 1 1meg 1meg 1
-let v0 = ("onoise.m.xcmp.xm1.msky130_fd_pr__nfet_01v8.1overf"/2)^2
+let v0 = onoise_spectrum^2
+set f_t = "$&v0"
+alter vw_t dc = 0
+alter vw_p dc = 1
+noise v(sense) vacp lin 1 1meg 1meg 1
+let v0 = onoise_spectrum^2
+set f_p = "$&v0"
+alter vw_t dc = 1
+noise v(sense) vacp lin 1 1meg 1meg 1
+let v0 = onoise_spectrum^2
+set f_tp = "$&v0"
+let v0 = max(($f_t + $f_p - $f_tp)/2 - $s_m1, 0)
 set s_m1f1m = "$&v0"
 * reset-phase densities: strobe low, nodes at reset
 alter vchold dc = 0
@@ -257,15 +318,63 @@ alter vf_xn dc = $r_xns
 alter vf_tail dc = $r_tails
 alter vf_outp dc = $r_outps
 alter vf_outn dc = $r_outns
+alter vw_p dc = 0
 noise v(sense) vacp lin 1 1g 1g 1
-* gains: m7 m8 7 (outp, outn to vdd), m9 m10 1 (xp, xn to vdd)
-let v0 = ("onoise.m.xcmp.xm7.msky130_fd_pr__pfet_01v8.id"/7)^2
+let v0 = onoise_spectrum^2
+set q_t = "$&v0"
+alter vw_t dc = 0
+alter vw_p dc = 1
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_p = "$&v0"
+alter vw_op dc = 1
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_pp = "$&v0"
+alter vw_p dc = 0
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_op = "$&v0"
+alter vw_op dc = 0
+alter vw_on dc = 1
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_on = "$&v0"
+alter vw_n dc = 1
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_nn = "$&v0"
+alter vw_on dc = 0
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_n = "$&v0"
+alter vw_t dc = 1
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_tn = "$&v0"
+alter vw_n dc = 0
+alter vw_p dc = 1
+noise v(sense) vacp lin 1 1g 1g 1
+let v0 = onoise_spectrum^2
+set q_tp = "$&v0"
+alter vw_t dc = 0
+alter vw_p dc = 0
+* reset pfets: e and f hold xm7 and xm8 (the latch pfets are off), g and h xm9 and xm10
+let v0 = max(($q_t + $q_p - $q_tp)/2, 0)
+set r_a = "$&v0"
+let v0 = max(($q_t + $q_n - $q_tn)/2, 0)
+set r_b = "$&v0"
+let v0 = max(($q_p + $q_op - $q_pp)/2, 0)
+set r_c = "$&v0"
+let v0 = max(($q_n + $q_on - $q_nn)/2, 0)
+set r_d = "$&v0"
+let v0 = max($q_op - $r_c, 0)
 set s_m7 = "$&v0"
-let v0 = ("onoise.m.xcmp.xm8.msky130_fd_pr__pfet_01v8.id"/7)^2
+let v0 = max($q_on - $r_d, 0)
 set s_m8 = "$&v0"
-let v0 = ("onoise.m.xcmp.xm9.msky130_fd_pr__pfet_01v8.id"/1)^2
+let v0 = max($q_p - $r_a - $r_c, 0)
 set s_m9 = "$&v0"
-let v0 = ("onoise.m.xcmp.xm10.msky130_fd_pr__pfet_01v8.id"/1)^2
+let v0 = max($q_n - $r_b - $r_d, 0)
 set s_m10 = "$&v0"
 * gm-based check of .noise, flicker corner
 let v0 = $s_m1/(4*1.380649e-23*$tkv*$gm_m1s)

@@ -25,7 +25,10 @@ def cdf(z):
 
 def probit_fit(x, n, k):
     """Maximum-likelihood P(x) = Phi(a + b x) by iteratively reweighted least squares; returns a, b, cov."""
-    a, b = 0.0, 1.0 / max(np.ptp(x) / 4, 1e-9)
+    # Start on the levels' centre: an S-curve a few sigma off zero (a drawn comparator's offset)
+    # left every weight at zero from a = 0, and the first step singular.
+    b = 1.0 / max(np.ptp(x) / 4, 1e-9)
+    a = -b * float(np.mean(x))
     for _ in range(100):
         eta = a + b * x
         p = np.clip(cdf(eta), 1e-12, 1 - 1e-12)

@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------------------------
-# drc.tcl: Magic full-rule DRC of the drawn cdac
+# drc.tcl: Magic full-rule DRC of one drawn block
 # ----------------------------------------------------------------------------------------------
-# Usage: CDAC_GDS=build/layout/cdac.gds magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/drc.tcl
+# Usage: LAYOUT_GDS=build/layout/CELL.gds LAYOUT_CELL=CELL magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/drc.tcl
 # Prints each rule with its count and "drc_errors = N"; exits 1 when N > 0.
 
 crashbackups stop
 drc off
-gds read $env(CDAC_GDS)
-load cdac
+gds read $env(LAYOUT_GDS)
+load $env(LAYOUT_CELL)
 select top cell
 expand
 

@@ -5,8 +5,8 @@
 * Inputs swing at the logic's rail: with in high the PMOS gate is 0.42-0.78 V above its 1.2 V
 * source, fully off.
 * The NMOS sit in an isolated p-well on vrefn inside a deep n-well on vref (the kit's dnwell, same
-* nfet_01v8 model), so die-vss bounce never reaches a plate. The two well diodes need the layout's
-* areas and are not in this netlist.
+* nfet_01v8 model), so die-vss bounce never reaches a plate. The two well diodes take the drawn
+* areas and sit beside each driver in sar_core, because Magic extracts them only as capacitance.
 * Widths from tools/size.py (spice/sizes.spice): tau <= 2 ns at the slow corners into each plate's
 * extracted load. With nf = 2 the drain (out) is the shared middle diffusion.
 

@@ -17,6 +17,16 @@ xtgn  vinn top_n en en_b vdda vss tgate
 xdac  top_p top_n bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn7 bn6 bn5 bn4 bn3 bn2 bn1 vrefn cdac
 xdrvp dacp_b7 dacp_b6 dacp_b5 dacp_b4 dacp_b3 dacp_b2 dacp_b1 bp7 bp6 bp5 bp4 bp3 bp2 dp1 vref vrefn dac_driver
 xdrvn dacn_b7 dacn_b6 dacn_b5 dacn_b4 dacn_b3 dacn_b2 dacn_b1 bn7 bn6 bn5 bn4 bn3 bn2 dn1 vref vrefn dac_driver
+
+* ---- driver wells ----------------------------------------------------------------------------
+* Each drawn driver's isolated p-well (vrefn) sits in a deep n-well (vref). Magic extracts the two
+* junctions only as linear area capacitance, a quarter of the kit's junction at 1.2 V, so the kit's
+* diodes are placed here with the drawn areas (um^2) and perimeters (um) of layout/dac_driver.tcl;
+* tests/test_layout_sizes.py holds them to the GDS.
+xjwp vrefn vref sky130_fd_pr__model__parasitic__diode_pw2dn area=108.27 perim=84.24 $ p-well to deep n-well, side P
+xjdp vss   vref sky130_fd_pr__model__parasitic__diode_ps2dn area=199.28 perim=92.48 $ deep n-well to substrate, side P
+xjwn vrefn vref sky130_fd_pr__model__parasitic__diode_pw2dn area=108.27 perim=84.24 $ as xjwp, side N
+xjdn vss   vref sky130_fd_pr__model__parasitic__diode_ps2dn area=199.28 perim=92.48 $ as xjdp, side N
 xb1p  vinp bp1 dp1 en en_b vdda vss bit1_sampler
 xb1n  vinn bn1 dn1 en en_b vdda vss bit1_sampler
 xcmp  top_p top_n strobe outp outn vdda vss strongarm

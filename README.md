@@ -142,9 +142,11 @@ The other targets are listed in the table below.
 | `make cosim`, `make rtl-test`, `make synth` | the SAR logic as a d_cosim library (Verilator), its RTL bench (Icarus), its synthesis alone (Yosys, OpenSTA) |
 | `make flow` | the SAR logic through the stock OpenROAD flow (slow and fast corners, 5 % derate); writes the routed netlist to spice/sar_logic_cells.spice |
 | `make array`, `make pex` | the drawn CDAC's GDS and Magic's DRC; the netgen match and capacitance-only extraction through `signoff extract`, with C_T and the bit weights at tt |
+| `make layout` | the drawn blocks around the array (tgate, strongarm, sr_latch, clock_buffer, dac_driver): each block's GDS in build/layout/ from its script, the kit's devices placed by Magic's device generator with the netlist's sizes, and Magic's full-rule DRC on each |
 | `make crossings [JOBS=N]` | the blocks' benches and the whole converter's dcl and cm_range_stated (the stated common-mode range's ends) benches at the crossed corners of crossings/crossings.toml, N runs at once (2 unless given), judged by the project's rows (dc_fit_err, dc_gain_err, cm_fit and cm_over among them) and written to doc/crossings.md; a missed row is listed there and printed, and only a run that measured nothing makes it exit 1 (outside CI) |
 | `make rsource` | the largest source resistance at the slow corners, written to doc/rsource.md (outside CI) |
 
+The drawn blocks' PNG, doc/blocks_layout.png, comes from `python3 layout/plot.py --blocks` after `make layout`.
 One bench runs at one corner with `signoff sim signoff/scarp_telem.toml BENCH --corner C [--at
 temp=T] [--at vdd=V] -j 1 --out DIR`. The layout's PNG, doc/cdac_layout.png, is drawn from the GDS
 by `python3 layout/plot.py` (it needs KLayout's Python module). The datasheet's generated tables and
@@ -158,7 +160,8 @@ read_slang), OpenROAD and its stock flow under FLOW_HOME, OpenSTA, Magic and net
 numpy, pytest, gdstk and matplotlib, the sky130A kit under PDK_ROOT (sky130_fd_pr, sky130_fd_sc_hd),
 and `signoff`, the project's sign-off command. `signoff
 run signoff/scarp_telem.toml` judges every row of the specification against the locked limits and
-ends with one verdict line, and `signoff run signoff/cdac.toml` judges the drawn array alone. Only
+ends with one verdict line, and `signoff run signoff/cdac.toml` judges the drawn array alone, and `signoff run signoff/BLOCK.toml` each drawn block
+alone (tgate, strongarm, sr_latch, clock_buffer, dac_driver: DRC, LVS, extraction and one row). Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, the open items that CI prints.
 
@@ -171,12 +174,14 @@ signoff/pending, the open items that CI prints.
   OpenROAD flow.
 - `model/`: the real-number model of sar_core, its record bench and the model bench's driver and
   block decks.
-- `layout/`: the CDAC's generator (gdstk), its DRC script and the PNG plot.
+- `layout/`: the CDAC's generator (gdstk); one script a block around the array (Magic's device
+  generator places the kit's devices, the wires are drawn by hand: tgate.py with gdstk through
+  kit.py, the others in Magic's Tcl with netlist.tcl); the DRC script and the PNG plots.
 - `benches/`: plain ngspice decks, one a row or finding, with the specification's test equipment
   (package, aggressor, the system frame) and their post scripts.
 - `scarp/`: the measurement code (coherent FFT, code density, best-fit line), tested in `tests/`;
   `tests/logic/` holds the logic's bench around the model.
-- `signoff/`: the sign-off configurations (the converter, the array alone), the locked limits and
+- `signoff/`: the sign-off configurations (the converter, the array alone, each drawn block alone), the locked limits and
   the pending list. `crossings/`: the configuration of the crossed corners, run outside CI.
 - `tools/`: the sizing flow, the CDAC schematic generator, the crossings and rsource runners, the
   noise draws' generator and the datasheet's tables and plots.

@@ -193,6 +193,72 @@ kept. The figures that count are the sign-off's (README, Results, which names it
   crowded the pins with its via stacks. Fix: an explicit die and core (flow/config.mk) that keep
   every stripe 8 um inside the core.
 
+## Layout of the blocks around the array (tgate, strongarm, sr_latch, clock_buffer, dac_driver)
+
+Each block is placed from the kit's device generator (Magic's sky130 procedures) with the sizes of
+its netlist; the notes below come from `make layout` (Magic's full-rule DRC) and from `signoff run
+signoff/BLOCK.toml` (the kit's KLayout deck, the LVS match and the extraction) while drawing.
+
+- **The tgate's full-height met1 source and drain strips coupled the input to the held top plate by
+  5.0 fF** (extraction of the first draw), a feedthrough of 0.09 % of the input's change while the
+  plates are held. Fix: the sources and drains stay on li1, and only the straps' crossings carry an
+  mcon, a met1 pad and a via1: 2.0 fF, from the li1 strips' side coupling.
+- **The generator's gate pads are under met1's least area** (0.29 x 0.23 um against 0.083 um^2;
+  met1.6 in the tgate and the dac_driver). Fix: each pad grows away from the channel.
+- **The short nfet gates of the tgate take their poly contacts alternately top and bottom.** A
+  poly bar over the top ends joins the left gate to the right gate's contact; the first bar was
+  0.02 um off the contact head and left a 0.02 um poly notch (poly.1a and poly.2). Fix: the bar
+  spans the head's full height.
+- **The dac_driver's GDS vanished after `make build/layout/dac_driver.drc`**, so `signoff extract`
+  found no layout. Cause: make deletes a pattern rule's intermediate files. Fix: the blocks' GDS
+  are .SECONDARY in the Makefile.
+- **A dac_driver via1 came out without its cut**, with DRC clean and in1 cut off from its gates in
+  the LVS. Cause: a via box built from floating-point edges rounded to 0.255 um on Magic's 5 nm
+  grid, and Magic writes no cut where the via has no room, with only a feedback entry. Fix: vias
+  are 0.26 um squares about a snapped centre, and the script exits 1 on any GDS feedback entry.
+- **A dac_driver PMOS drain via1 broke via.5a** (56 errors): the generator's 0.23 um drain strip is
+  narrower than the via's met1 enclosure. Fix: a 0.26 x 0.32 um met1 pad under each via.
+- **A two-finger driver NMOS shorted out7 to vrefn** (LVS, on a trial netlist with nf = 2): its
+  source strip crossed the drain's met1 exit. Fix: the script draws the NMOS with one finger and
+  stops with an error on any other finger count; today's netlist has one.
+- **The strongarm's widths were divided as integers** by Tcl: `w=3` split into two units gave 1 um
+  each, and the LVS reported W = 2 against 3 for xm3 and xm4. Fix: layout/netlist.tcl returns
+  every size as a real.
+- **The strongarm's metal painted after a via replaced the contact** (598 Magic DRC errors). Fix:
+  vias are painted last.
+- **An xm10 drain landed on an xp run** (LVS: xp with an extra pfet, xn short of one). Fix: the xp
+  and xn met3 risers moved outside the outer columns.
+- **The first drawn strongarm had a systematic offset of -11.65 mV** (comparator bench at tt, no
+  mismatch): clk coupled 1.12 fF to outn against 0.24 fF to outp, and the xp and xn tracks ran
+  beside the inp and outp bars. Shields round those tracks and two clk risers at the sides brought
+  it to +2.5 mV.
+- **The one-row A B B A strongarm could not be balanced further.** P's units sat in the outer
+  columns with top gate pads and N's in the inner columns with bottom pads, so each net and its
+  mirror had different neighbours (outp-vss 1.34 against outn-vss 0.67 fF, inp-vss 1.21 against
+  0.46 fF, outp-xn 0.65 against outn-xp 0.18 fF: +2.5 mV). Fix: four units a device in
+  A B B A | B A A B, the left half mirrored with P and N swapped, and one track twist for each net
+  pair on the axis: 0.17 mV at tt, every mirrored pair within 0.05 fF.
+- **The comparator bench could not run on an extracted strongarm**: it read each device's noise and
+  gm by name (`@m.xcmp.xm1...`, `onoise.m.xcmp.xm1...`), and an extraction numbers its devices.
+  Fix: the bench reads each branch's noise density from nine 0/1 weightings of the forced nodes,
+  the forcing resistors made noiseless (their own 128.7 pA/rtHz swamped the readings), and the
+  input capacitance and gm from an AC run (schematic at tt: sigma 0.574 against 0.566 mV with the
+  old bench). The probit fit now starts at the levels' centre, since an S-curve a few mV off zero
+  left its first step singular. The cmp_offset bench's latch input capacitance is likewise taken
+  from a second latch's input current.
+- **The clock buffer's en and en_b met3 strips were 0.2 um apart** (met3.2, 0.3 um): the en strip
+  moved 0.15 um out.
+- **The tap strips' end contacts lacked li1 overlap** (li.5, 36 errors in the clock buffer): the li1
+  was only as wide as the contacts. Fix: an li1 skirt 0.08 um wider than the contact strip, in the
+  clock buffer and the latch.
+- **Magic extracts the dac_driver's well junctions only as linear capacitance** (120 aF/um^2: 13 fF
+  from vref to vrefn over the isolated p-well of 108.27 um^2, and the deep n-well's 199.28 um^2 to
+  the substrate), about a quarter of the kit's junction diodes at 1.2 V (52 and 68 fF at tt, a
+  scratch deck on the kit's diode models). Fix: the kit's diodes pw2dn and ps2dn with the drawn
+  areas and perimeters sit beside each driver in sar_core, and tests/test_layout_sizes.py holds
+  them to the GDS. Magic's linear part stays in the extraction as well, so about 13 fF a driver is
+  counted twice.
+
 ## System benches
 
 - **`.if` in a deck broke the kit's models.** Cause: with `.if` in the netlist, ngspice evaluated
