@@ -15,7 +15,7 @@ export TMPDIR := /tmp
 
 SETUP := build/.setup
 
-.PHONY: all setup tables size tran fft array layout pex crossings rsource test pytest signoff clean
+.PHONY: all setup tables size tran fft array layout pex crossings rsource test pytest signoff signoff-blocks signoff-converter clean
 all: tran
 
 # ---- setup and sizing ------------------------------------------------------------------------
@@ -116,10 +116,17 @@ rsource: $(SETUP) array layout
 pytest: $(SETUP) pex layout
 	$(PYTHON) -m pytest -q tests
 
-# the drawn blocks alone, then the converter
+# The drawn array alone; then the drawn blocks alone, one after the other on one core (the
+# strongarm's S-curve takes about 7 CPU-minutes), beside the converter's run on the others. Each
+# run's lines are printed together when it ends.
 signoff: $(SETUP) cosim array layout
 	signoff run signoff/cdac.toml
+	$(MAKE) --no-print-directory --output-sync=target -j 2 signoff-blocks signoff-converter
+
+signoff-blocks:
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+
+signoff-converter:
 	signoff run signoff/scarp_telem.toml
 
 test: pytest rtl-test signoff

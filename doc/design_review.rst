@@ -40,7 +40,7 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
      - S-curve bench with seeded channel-noise currents; the system benches inject one declared
        sigma (benches/noise_inj.spice)
      - rows r3_comparator_noise (tt) and r3_comparator_noise_hot (ss_hot), CI run; planted
-       fault tests/faults/comparator_pair_quarter.patch, aimed at the ss_hot row
+       fault tests/faults/comparator_pair_narrow.patch, aimed at the ss_hot row
      - rows met; the fault is a listed miss (the noise rises but stays under the row's limit,
        signoff/pending)
    * - R4: cap_mim_m3_1's ``mult`` does not multiply

@@ -42,14 +42,19 @@ BLOCK_LAYERS = [
 
 
 def side_by_side(paths, out):
-    """One GDS holding every block's top cell in a row, bottoms aligned."""
+    """One GDS holding every block's top cell in a row, bottoms aligned. Each file is read into
+    a layout of its own and copied across, since the files' database units differ (gdstk's 5 nm,
+    Magic's 1 nm) and a second read into one layout would rescale the first."""
     layout = db.Layout()
+    layout.dbu = 0.001
     tops = []
     for path in paths:
-        before = {cell.cell_index() for cell in layout.each_cell()}
-        layout.read(str(path))
-        new = [cell for cell in layout.top_cells() if cell.cell_index() not in before]
-        tops.append(next(cell for cell in new if cell.name == Path(path).stem))
+        source = db.Layout()
+        source.read(str(path))
+        top = next(cell for cell in source.top_cells() if cell.name == Path(path).stem)
+        copy = layout.create_cell(top.name)
+        copy.copy_tree(top)
+        tops.append(copy)
     row = layout.create_cell("blocks")
     x = 0.0
     for cell in tops:

@@ -428,8 +428,11 @@ The drawn array is shown below (doc/cdac_layout.png, layout/plot.py).
 The drawn blocks around the array are shown below at one scale, from left to right tgate,
 strongarm, sr_latch, clock_buffer and dac_driver (doc/blocks_layout.png, `layout/plot.py --blocks`).
 Each is placed from the kit's device generator with its netlist's sizes and wired by hand. The
-strongarm's input pair and cross-coupled pairs are split into units in common centroid with dummy
-fingers at both ends of each row, the sr_latch's two halves are mirrored about one axis, and the
+strongarm's input pair is a cross-coupled quad (two units a device in two rows, the inputs one
+short jog each across the channel between the rows, 1.4 fF of wiring on each top plate), its
+cross-coupled pairs four units a device in A B B A | B A A B, each row with dummy fingers at both
+ends and the right half the left mirrored with P and N swapped; the sr_latch's two halves are
+mirrored about one axis, and the
 dac_driver's seven inverters stand in bit order with their outputs on the array's bus pitch, the
 NMOS in an isolated p-well on vrefn inside a deep n-well on vref.
 

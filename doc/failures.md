@@ -237,7 +237,8 @@ signoff/BLOCK.toml` (the kit's KLayout deck, the LVS match and the extraction) w
   mirror had different neighbours (outp-vss 1.34 against outn-vss 0.67 fF, inp-vss 1.21 against
   0.46 fF, outp-xn 0.65 against outn-xp 0.18 fF: +2.5 mV). Fix: four units a device in
   A B B A | B A A B, the left half mirrored with P and N swapped, and one track twist for each net
-  pair on the axis: 0.17 mV at tt, every mirrored pair within 0.05 fF.
+  pair on the axis: 0.17 mV at tt, every mirrored pair within 0.05 fF. (The input pair was later
+  redrawn as a cross-coupled quad, below; the latch rows keep this arrangement.)
 - **The comparator bench could not run on an extracted strongarm**: it read each device's noise and
   gm by name (`@m.xcmp.xm1...`, `onoise.m.xcmp.xm1...`), and an extraction numbers its devices.
   Fix: the bench reads each branch's noise density from nine 0/1 weightings of the forced nodes,
@@ -258,6 +259,44 @@ signoff/BLOCK.toml` (the kit's KLayout deck, the LVS match and the extraction) w
   areas and perimeters sit beside each driver in sar_core, and tests/test_layout_sizes.py holds
   them to the GDS. Magic's linear part stays in the extraction as well, so about 13 fF a driver is
   counted twice.
+
+- **r1_top_plate missed at ff_hot once the strongarm and the tgate were drawn** (bench ctop at
+  ff_hot through `signoff sim`: 255.71 Cu on the schematics, 255.89 with the tgate drawn, 256.002
+  with the first strongarm, 256.16 with the balanced one; limit 256). Feasibility sum: C_T had to
+  fall by 0.16 Cu on each top plate, 2.9 fF at 18.24 fF a unit
+  (ff_hot's low MIM). The drawn blocks added 7.2 fF to each plate over their schematics, against
+  5.3 fF of room: the strongarm's input wiring 5.1 fF (inp-inn 1.9, to vss 1.2, to xn and xp 1.5),
+  the tgate's b 3.0 fF, of which 2.0 fF is the li1 side coupling of its source and drain strips
+  across the gates. That part grows with W alone (any finger count gives the same facing length)
+  and the switch's width is set by the slow corners' tracking, so the lever was the comparator's
+  input wiring, which had to fall to about 2 fF a side. Attempts, each measured by `signoff
+  extract` of the block and, where a C_T is given, by the same ctop run:
+  1. Input tracks 0.17 um wide, 0.7 um apart and from the xp track, stopped at the outer gates:
+     4.0 fF a side, 256.11 Cu. Tracks 1.2 and 2.0 um apart gave 3.9 and 4.1 fF: the coupling falls
+     but the tracks' fringe to the substrate rises as much. Superseded by 3.
+  2. The tgate's b strap 0.32 um high instead of 0.6: 0.06 fF less. Kept.
+  3. The input pair redrawn as a cross-coupled quad, two units of 1.4 um a device in two rows (P
+     at bottom left and top right), the gate pads facing across a 1.2 um channel where each input
+     is one li1 jog and inp steps over inn in met1: 1.41 and 1.38 fF (inp-inn 0.24 fF), offset at
+     tt unchanged at 0.17 mV, sigma 0.43 mV: 255.96 Cu at ff_hot. Adopted; the converter's run
+     gives the row's figure (README, Results).
+- **The quad's first crossing, a met2 bridge as in the latch's twists, loaded inp by 1.64 fF and
+  inn by 1.49 fF** (inp-inn 0.40 fF): the bridge sat 0.14 um from the tail's met2 risers, and
+  facing pads coupled 0.10 fF a pair across a 0.7 um channel. Fix: li1 jogs with inp stepping over
+  in met1, the top row's sources crossing the channel in met3, and a 1.2 um channel (0.05 fF a
+  pair). Met1 jogs coupled more than li1 jogs (0.38 against 0.26 fF across a 1.0 um channel), and
+  an li1 shield between the facing pads took as much to itself as it removed (81 to 56 aF pad to
+  pad, 57 aF pad to shield), so neither was kept.
+- **Swapping the xp and xn tracks for the quad put the latch's source jogs 0.13 um from xm9's via2
+  pad** (met2.2). Fix: the jogs sit 0.4 um above the track instead of 0.35. Pair units 1.2 um
+  from the axis likewise brought the bottom row's drain risers within 0.12 um of the latch's
+  source risers; they sit 1.3 um out.
+- **A Tcl error in a block's script left the previous GDS in place, and make went on with it**:
+  Magic exits 0 after "Error parsing". Fix: the Makefile deletes the GDS before Magic runs and
+  fails when the log holds that line.
+- **The finger count came back as 1.0 from layout/netlist.tcl once sizes were reals**, and the
+  dac_driver script, which draws its NMOS with one finger only, stopped with "nf = 1.0 is not
+  drawn". Fix: the reader returns nf as a whole number.
 
 ## System benches
 
