@@ -12,21 +12,11 @@ from pathlib import Path
 
 import gdstk
 
+# kit layers
+from kit import CAPM, LABEL, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3
+
 ROOT = Path(__file__).resolve().parent.parent
 BITS = range(7, 0, -1)
-
-# ---------------------------------------------------------------------------------------------
-# Kit layers (sky130A libs.tech/magic/sky130A.tech, calma section)
-# ---------------------------------------------------------------------------------------------
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # ---------------------------------------------------------------------------------------------
 # Unit geometry, um

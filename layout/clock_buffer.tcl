@@ -4,58 +4,15 @@
 # Every device is one unguarded finger without gate contacts, centred on its own origin; the
 # script draws the gate poly and its contact. Sizes come from the netlist.
 
-crashbackups stop
-drc off
-snap internal
-load clock_buffer
-source layout/netlist.tcl
-set devices [netlist::devices spice/clock_buffer.spice clock_buffer spice/sizes.spice]
+source layout/draw.tcl
+begin clock_buffer
 
 # ---- helpers ---------------------------------------------------------------------------------
-proc grid {x} { return [expr {int(round($x * 200.0))}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [grid [expr {min($x0, $x1)}]] [grid [expr {min($y0, $y1)}]] \
-        [grid [expr {max($x0, $x1)}]] [grid [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-}
-
-proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-proc via1 {x y} {
-    square metal1 $x $y 0.16
-    square metal2 $x $y 0.16
-    square via1 $x $y 0.13
-}
-
 proc via2 {x y} {
     square metal2 $x $y 0.185
     square metal3 $x $y 0.2
     square via2 $x $y 0.14
 }
-
-# a kit device of the netlist with its centre at (x, y)
-proc place {name x y} {
-    global devices
-    set device [dict get $devices $name]
-    if {[dict get $device nf] != 1} { error "clock_buffer.tcl: $name has nf > 1, which is not drawn" }
-    box values 0 0 0 0
-    magic::gencell sky130::[dict get $device model] $name w [dict get $device w] \
-        l [dict get $device l] nf 1 guard 0 topc 0 botc 0
-    select cell $name
-    set cell [instance list celldef]
-    delete
-    getcell $cell child 0 0 parent [expr {[grid $x] / 200.0}]um [expr {[grid $y] / 200.0}]um
-    identify $name
-    select clear
-}
-
-proc width {name} { global devices; return [dict get $devices $name w] }
 
 # ---- rows --------------------------------------------------------------------------------------
 # A row, from its vss rail outward: n fingers hanging from a common edge, the gate channel with
@@ -88,8 +45,8 @@ proc at {row level} {
 # one column: p over n with a shared gate pad on a track; o = +1 puts the drains on the right
 proc column {row x o pname nname track} {
     global stripe gate_length
-    place $pname $x [at $row [expr {[dict get $row pbottom] + [width $pname] / 2.0}]]
-    place $nname $x [at $row [expr {[dict get $row ntop] - [width $nname] / 2.0}]]
+    finger $pname $x [at $row [expr {[dict get $row pbottom] + [width $pname] / 2.0}]]
+    finger $nname $x [at $row [expr {[dict get $row ntop] - [width $nname] / 2.0}]]
     set half [expr {$gate_length / 2.0}]
     rect poly [expr {$x - $half}] [at $row [expr {[dict get $row ntop] + 0.05}]] \
         [expr {$x + $half}] [at $row [expr {[dict get $row pbottom] - 0.05}]]
@@ -205,12 +162,7 @@ foreach {name x y} [list en_b [expr {$en_b_x + $stripe}] $en_b_y en [expr {$en_x
 # Full-width substrate and well taps under the rails: the block has no other tie. The two vss
 # rails are joined on met2 at the right edge.
 foreach {row rail_level} [list $strobe_row 0 $sample_row 0] {
-    set y [at $row $rail_level]
-    rect psd  [expr {$left + 0.2}] [expr {$y - 0.205}] [expr {$right - 0.2}] [expr {$y + 0.205}]
-    rect psc  [expr {$left + 0.3}] [expr {$y - 0.085}] [expr {$right - 0.3}] [expr {$y + 0.085}]
-    rect li   [expr {$left + 0.3}] [expr {$y - 0.165}] [expr {$right - 0.3}] [expr {$y + 0.165}]
-    rect mcon [expr {$left + 0.3}] [expr {$y - 0.085}] [expr {$right - 0.3}] [expr {$y + 0.085}]
-    rect metal1 $left [expr {$y - $rail}] $right [expr {$y + $rail}]
+    tap_rail psd psc $left $right [at $row $rail_level] $rail
 }
 set tie_x [expr {$right - 0.4}]
 via1 $tie_x 0
@@ -219,13 +171,8 @@ rect metal2 [expr {$tie_x - 0.16}] 0 [expr {$tie_x + 0.16}] [at $sample_row 0]
 pin vss metal1 $left [expr {-$rail}] $right $rail
 
 rect nwell $left [expr {[at $strobe_row pbottom] - 0.31}] $right [expr {[at $sample_row pbottom] + 0.31}]
-rect nsd   [expr {$left + 0.2}] [expr {$vdd_y - 0.205}] [expr {$right - 0.2}] [expr {$vdd_y + 0.205}]
-rect nsc   [expr {$left + 0.3}] [expr {$vdd_y - 0.085}] [expr {$right - 0.3}] [expr {$vdd_y + 0.085}]
-rect li    [expr {$left + 0.3}] [expr {$vdd_y - 0.165}] [expr {$right - 0.3}] [expr {$vdd_y + 0.165}]
-rect mcon  [expr {$left + 0.3}] [expr {$vdd_y - 0.085}] [expr {$right - 0.3}] [expr {$vdd_y + 0.085}]
+tap_rail nsd nsc $left $right $vdd_y $rail
 pin vdd metal1 $left [expr {$vdd_y - $rail}] $right [expr {$vdd_y + $rail}]
 
 # ---- output ------------------------------------------------------------------------------------
-select top cell
-gds write $env(LAYOUT_OUT)
-quit -noprompt
+finish

@@ -2,26 +2,10 @@
 # dac_driver.tcl: one CDAC side's seven plate drivers in Magic
 # ----------------------------------------------------------------------------------------------
 
-crashbackups stop
-drc off
-snap internal
-load dac_driver
-source layout/netlist.tcl
-set devices [netlist::devices spice/dac_driver.spice dac_driver spice/sizes.spice]
+source layout/draw.tcl
+begin dac_driver
 
 # ---- helpers ---------------------------------------------------------------------------------
-proc grid {x} { return [expr {int(round($x * 200.0))}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
-    paint $layer
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
-    label $name c $layer
-}
-
 # a 0.26 um via1 about a centre snapped first, so rounding never shrinks the cut's room
 proc via {x y} {
     set cx [grid $x]
@@ -207,7 +191,7 @@ foreach bit $bits {
     set via_low [expr {($gate_low + $gate_high) / 2 - 0.13}]
     rect metal2 $left [expr {$via_low - 0.03}] [expr {$nmos_x + 0.2}] [expr {$via_low + 0.29}]
     via $nmos_x [expr {$via_low + 0.13}]
-    pin in$bit metal2 $left [expr {$via_low - 0.03}] [expr {$left + 0.3}] [expr {$via_low + 0.29}]
+    tag in$bit metal2 $left [expr {$via_low - 0.03}] [expr {$left + 0.3}] [expr {$via_low + 0.29}]
 }
 
 # ---- outputs -------------------------------------------------------------------------------------
@@ -222,7 +206,7 @@ foreach bit $bits {
     set link_n [expr {$nmos_y - $half_n}]
     set strap_top [expr {max($pmos_y, $link_n + 0.3) + 0.2}]
     rect metal2 [expr {$x - $strap_half}] $bottom [expr {$x + $strap_half}] $strap_top
-    pin out$bit metal2 [expr {$x - $strap_half}] $bottom [expr {$x + $strap_half}] [expr {$bottom + 0.5}]
+    tag out$bit metal2 [expr {$x - $strap_half}] $bottom [expr {$x + $strap_half}] [expr {$bottom + 0.5}]
 
     # NMOS drain, met1 then up
     rect metal1 [expr {$drain_n - 0.115}] $link_n [expr {$x + 0.2}] [expr {$link_n + 0.3}]
@@ -235,8 +219,8 @@ foreach bit $bits {
 }
 
 # ---- supply pins ---------------------------------------------------------------------------------
-pin vrefn metal1 $vrefn_x0 [expr {$height_top - 0.5}] $vrefn_x1 $height_top
-pin vref metal1 $vref_x0 [expr {$height_top - 0.5}] $vref_x1 $height_top
+tag vrefn metal1 $vrefn_x0 [expr {$height_top - 0.5}] $vrefn_x1 $height_top
+tag vref metal1 $vref_x0 [expr {$height_top - 0.5}] $vref_x1 $height_top
 
 # ---- well junctions, for the level above ---------------------------------------------------------
 set iso_w [expr {$dnwell_right - $dnwell_left - 2 * $band_in}]
@@ -249,12 +233,4 @@ puts [format "dac_driver: deep n-well %.3f x %.3f um, area %.2f um2, perimeter %
     $dn_w $dn_h [expr {$dn_w * $dn_h}] [expr {2 * ($dn_w + $dn_h)}]]
 puts [format "dac_driver: outline %.3f x %.3f um" [expr {$right - $left}] [expr {$height_top - $bottom}]]
 
-select top cell
-gds write $env(LAYOUT_OUT)
-
-# A contact with no room for its cut is only a feedback entry: fail the build on it.
-if {[feedback count] > 0} {
-    puts "dac_driver.tcl: [feedback count] GDS feedback entries: [feedback why]"
-    exit 1
-}
-quit -noprompt
+finish

@@ -32,7 +32,10 @@ VIA1  = (68, 44)
 MET2  = (69, 20)
 VIA2  = (69, 44)
 MET3  = (70, 20)
-LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+VIA3  = (70, 44)
+MET4  = (71, 20)
+CAPM  = (89, 44)
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
          str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc")]

@@ -4,53 +4,10 @@
 # Every device is one unguarded finger without gate contacts, centred on its own origin; the
 # script draws the gate poly and its contact. Sizes come from the netlist.
 
-crashbackups stop
-drc off
-snap internal
-load sr_latch
-source layout/netlist.tcl
-set devices [netlist::devices spice/sr_latch.spice sr_latch spice/sizes.spice]
+source layout/draw.tcl
+begin sr_latch
 
 # ---- helpers ---------------------------------------------------------------------------------
-proc grid {x} { return [expr {int(round($x * 200.0))}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [grid [expr {min($x0, $x1)}]] [grid [expr {min($y0, $y1)}]] \
-        [grid [expr {max($x0, $x1)}]] [grid [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-}
-
-proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-# via1 with its metal pads
-proc via1 {x y} {
-    square metal1 $x $y 0.16
-    square metal2 $x $y 0.16
-    square via1 $x $y 0.13
-}
-
-# a kit device of the netlist with its centre at (x, y)
-proc place {name x y} {
-    global devices
-    set device [dict get $devices $name]
-    if {[dict get $device nf] != 1} { error "sr_latch.tcl: $name has nf > 1, which is not drawn" }
-    box values 0 0 0 0
-    magic::gencell sky130::[dict get $device model] $name w [dict get $device w] \
-        l [dict get $device l] nf 1 guard 0 topc 0 botc 0
-    select cell $name
-    set cell [instance list celldef]
-    delete
-    getcell $cell child 0 0 parent [expr {[grid $x] / 200.0}]um [expr {[grid $y] / 200.0}]um
-    identify $name
-    select clear
-}
-
-proc width {name} { global devices; return [dict get $devices $name w] }
 
 # gate poly from the n finger to the p finger, with a contact and met1 pad at y
 proc gate {x y} {
@@ -99,12 +56,22 @@ set nand_a [expr {1.5 * $pitch}]
 set buf2   [expr {2.5 * $pitch}]
 set buf1   [expr {3.5 * $pitch}]
 
-proc nfet {name x} { global ntop; place $name $x [expr {$ntop - [width $name] / 2.0}] }
-proc pfet {name x} { global pbottom; place $name $x [expr {$pbottom + [width $name] / 2.0}] }
+proc nfet {name x} { global ntop; finger $name $x [expr {$ntop - [width $name] / 2.0}] }
+proc pfet {name x} { global pbottom; finger $name $x [expr {$pbottom + [width $name] / 2.0}] }
 
 # source stripe of a finger at x to its rail
 proc to_vss {x} { global ntop; rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] $ntop }
 proc to_vdd {x} { global pbottom vdd_y; rect metal1 [expr {$x - 0.115}] $pbottom [expr {$x + 0.115}] $vdd_y }
+
+# an input buffer's inverter at x, its sources on the stripe away from the axis (s), gate on track a
+proc inverter {s x pname nname} {
+    global stripe track_a
+    pfet $pname $x
+    nfet $nname $x
+    gate $x $track_a
+    to_vdd [expr {$x + $s * $stripe}]
+    to_vss [expr {$x + $s * $stripe}]
+}
 
 # ---- one half, mirrored by s = -1 (set side) or +1 (reset side) ------------------------------
 proc half {s input out bs1p bs1n bs2p bs2n pa nb pb na} {
@@ -112,20 +79,11 @@ proc half {s input out bs1p bs1n bs2p bs2n pa nb pb na} {
 
     # input inverter outermost, so the input pin is at the edge
     set x [expr {$s * $buf1}]
-    pfet $bs1p $x
-    nfet $bs1n $x
-    gate $x $track_a
-    to_vdd [expr {$x + $s * $stripe}]
-    to_vss [expr {$x + $s * $stripe}]
+    inverter $s $x $bs1p $bs1n
     pin $input metal1 [expr {$s * $edge}] [expr {$track_a - 0.145}] $x [expr {$track_a + 0.145}]
 
     # second inverter, drains of both stages toward the axis
-    set x [expr {$s * $buf2}]
-    pfet $bs2p $x
-    nfet $bs2n $x
-    gate $x $track_a
-    to_vdd [expr {$x + $s * $stripe}]
-    to_vss [expr {$x + $s * $stripe}]
+    inverter $s [expr {$s * $buf2}] $bs2p $bs2n
 
     # NAND next to the axis, so the cross-coupled wires are the shortest: input a (buffered
     # set or reset) outside, input b (the other output) inside
@@ -187,19 +145,11 @@ rect metal1 [expr {-$nand_b - 0.145}] $track_b [expr {-$nand_b + 0.145}] $track_
 # Full-width substrate and well taps under the rails: the block has no other tie.
 set left  [expr {-$edge}]
 set right $edge
-rect psd   [expr {$left + 0.2}] -0.205 [expr {$right - 0.2}] 0.205
-rect psc   [expr {$left + 0.3}] -0.085 [expr {$right - 0.3}] 0.085
-rect li    [expr {$left + 0.3}] -0.165 [expr {$right - 0.3}] 0.165
-rect mcon  [expr {$left + 0.3}] -0.085 [expr {$right - 0.3}] 0.085
+tap_rail psd psc $left $right 0 $rail
 pin vss metal1 $left [expr {-$rail}] $right $rail
 rect nwell $left [expr {$pbottom - 0.31}] $right [expr {$vdd_y + 0.45}]
-rect nsd   [expr {$left + 0.2}] [expr {$vdd_y - 0.205}] [expr {$right - 0.2}] [expr {$vdd_y + 0.205}]
-rect nsc   [expr {$left + 0.3}] [expr {$vdd_y - 0.085}] [expr {$right - 0.3}] [expr {$vdd_y + 0.085}]
-rect li    [expr {$left + 0.3}] [expr {$vdd_y - 0.165}] [expr {$right - 0.3}] [expr {$vdd_y + 0.165}]
-rect mcon  [expr {$left + 0.3}] [expr {$vdd_y - 0.085}] [expr {$right - 0.3}] [expr {$vdd_y + 0.085}]
+tap_rail nsd nsc $left $right $vdd_y $rail
 pin vdd metal1 $left [expr {$vdd_y - $rail}] $right [expr {$vdd_y + $rail}]
 
 # ---- output ------------------------------------------------------------------------------------
-select top cell
-gds write $env(LAYOUT_OUT)
-quit -noprompt
+finish

@@ -7,31 +7,16 @@
 # matched device has its centroid on the axis and the right half is the left half mirrored
 # with P and N swapped. Every net pair changes tracks once, on the axis.
 
-crashbackups stop
-drc off
-snap internal
-load strongarm
-source layout/netlist.tcl
-set devices [netlist::devices spice/strongarm.spice strongarm spice/sizes.spice]
+source layout/draw.tcl
+begin strongarm
 
 # ---- helpers ---------------------------------------------------------------------------------
-proc grid {x} { return [expr {int(round($x * 200.0))}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [grid [expr {min($x0, $x1)}]] [grid [expr {min($y0, $y1)}]] [grid [expr {max($x0, $x1)}]] [grid [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
 # a rectangle on the left and its mirror image on the right
 proc mrect {layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     rect $layer [expr {-$x0}] $y0 [expr {-$x1}] $y1
 }
 
-proc pin {name layer x0 y0 x1 y1} {
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
-    label $name c $layer
-}
 
 # Contacts are listed as they are met and painted after all the metal, since metal painted over
 # a contact later would replace it. Each is centred on a point snapped first, so rounding never
@@ -41,8 +26,9 @@ proc contact {layer x y half} {
     global vias
     lappend vias [list $layer [grid $x] [grid $y] $half]
 }
-# A via1 needs 0.03 um of metal beyond it across its whole side, in one direction: along the
-# stripe (v) on a device, along the bar (h) on a track.
+# This script's via1, in place of draw.tcl's, defers its cut. A via1 needs 0.03 um of metal
+# beyond it across its whole side, in one direction: along the stripe (v) on a device, along the
+# bar (h) on a track.
 proc via1 {x y {along v}} {
     contact via1 $x $y 26
     lassign [expr {$along eq "v" ? {0.13 0.16} : {0.16 0.13}}] dx dy
@@ -473,20 +459,18 @@ rect nwell -$well_x $well_low $well_x $well_high
 # ---- ports and inner nets --------------------------------------------------------------------------
 # Each on the left half of its track.
 set left [expr {[centre 2]}]
-pin vss  metal1 -1 0 1 $vss_top
-pin vdd  metal1 -1 $vdd_low 1 $vdd_high
-pin clk  metal1 -0.5 [expr {$clk_high - 0.1}] 0.5 [expr {$clk_high + 0.1}]
-pin tail metal1 -0.2 [expr {$tail_track - 0.1}] 0.2 [expr {$tail_track + 0.1}]
+tag vss  metal1 -1 0 1 $vss_top
+tag vdd  metal1 -1 $vdd_low 1 $vdd_high
+tag clk  metal1 -0.5 [expr {$clk_high - 0.1}] 0.5 [expr {$clk_high + 0.1}]
+tag tail metal1 -0.2 [expr {$tail_track - 0.1}] 0.2 [expr {$tail_track + 0.1}]
 foreach {name y} [list xp $xp_y xn $xn_y outn $outn_y outp $outp_y] {
-    pin $name metal1 [expr {$left - 0.2}] [expr {$y - 0.1}] [expr {$left + 0.2}] [expr {$y + 0.1}]
+    tag $name metal1 [expr {$left - 0.2}] [expr {$y - 0.1}] [expr {$left + 0.2}] [expr {$y + 0.1}]
 }
 # inputs on the met1 of their left gate pads, where their jogs begin
 foreach {name y} [list inp $inp_y inn $inn_y] {
     rect metal1 [expr {-$quad_x - 0.2}] [expr {$y - 0.1}] [expr {-$quad_x + 0.2}] [expr {$y + 0.1}]
-    pin $name metal1 [expr {-$quad_x - 0.2}] [expr {$y - 0.1}] [expr {-$quad_x + 0.2}] [expr {$y + 0.1}]
+    tag $name metal1 [expr {-$quad_x - 0.2}] [expr {$y - 0.1}] [expr {-$quad_x + 0.2}] [expr {$y + 0.1}]
 }
 
 paint_vias
-select top cell
-gds write $env(LAYOUT_OUT)
-quit -noprompt
+finish

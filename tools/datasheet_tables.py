@@ -30,11 +30,11 @@ DATASHEET = ROOT / "doc" / "datasheet.md"
 
 # what each bench simulates
 VIEWS = {
-    "model": "model, extracted array", "rtl": "RTL", "logic": "RTL and model", "flow": "routed logic",
-    "tgate": "schematic", "comparator": "schematic", "cmp_offset": "schematic", "cosim_smoke": "RTL, ideal analog",
-    "aggressor_check": "kit cells", "cdac": "extracted array",
+    "model": "model, extracted blocks", "rtl": "RTL", "logic": "RTL and model", "flow": "routed logic",
+    "tgate": "extracted tgate", "comparator": "extracted strongarm", "cmp_offset": "extracted clock buffer, strongarm and latch",
+    "cosim_smoke": "RTL, ideal analog", "aggressor_check": "kit cells", "cdac": "extracted array",
 }
-EXTRACTED = "transistors, extracted array"
+EXTRACTED = "transistors, extracted blocks"
 
 
 def rows(run):

@@ -118,10 +118,13 @@ The conditions are those of the specification's benches, listed below.
 - The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 105 C), ff_cold
   (1.98 V, 0 C) and ff_hot (1.98 V, 105 C), with the kit's high passives at ss and low at ff.
 
-The view names what was simulated. "Transistors, extracted array" is every block at transistor
-level with estimated wire loads, the array as its capacitance-only extraction from the drawn GDS.
-"Model" is the real-number model (section 7), whose parameters come from the same corner's and
-sample's block simulations on the extracted array. Every row of the sign-off at every corner of the
+The view names what was simulated. "Transistors, extracted blocks" is every block at transistor
+level: the array and the blocks around it (tgate, strongarm, sr_latch, clock_buffer, dac_driver)
+as their capacitance-only extractions from the drawn GDS, with the dac_driver's well junctions as
+the kit's diodes, bit 1's samplers and the decaps as schematics, and estimated loads, each with its
+length, on the wires between blocks (spice/sar_core.spice). "Model" is the real-number model
+(section 7), whose parameters come from the same corner's and sample's block simulations on the
+extracted blocks. Every row of the sign-off at every corner of the
 CI run is listed in the table below. A row with a statistic is judged over mismatch samples; the
 others are single runs.
 
