@@ -77,7 +77,7 @@ array: $(SETUP)
 # and writes build/layout/BLOCK.gds; Magic's full-rule DRC then runs on each.
 BLOCKS := tgate strongarm sr_latch clock_buffer dac_driver
 
-layout: $(BLOCKS:%=build/layout/%.drc)
+layout: $(BLOCKS:%=build/layout/%.drc) $(BLOCKS:%=build/extracted/%.merged.spice)
 
 # the GDS are kept: the sign-off reads them
 .SECONDARY: $(BLOCKS:%=build/layout/%.gds)
@@ -97,6 +97,12 @@ build/layout/%.gds: layout/%.tcl layout/netlist.tcl spice/%.spice spice/sizes.sp
 build/layout/%.drc: build/layout/%.gds layout/drc.tcl
 	LAYOUT_GDS=$< LAYOUT_CELL=$* $(MAGIC) layout/drc.tcl > $@.log 2>&1; status=$$?; \
 	  sed 's/^/$*: /' $@.log | grep ': drc'; [ $$status -eq 0 ] && mv $@.log $@
+
+# Each block's capacitance-only extraction (netgen's match first), its unit fingers merged for
+# the system benches (layout/merge_parallel.py)
+build/extracted/%.merged.spice: build/layout/%.gds layout/merge_parallel.py signoff/%.toml
+	signoff extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || { tail -n 20 build/layout/$*.extract.log; exit 1; }
+	$(PYTHON) layout/merge_parallel.py build/extracted/$*.spice $@
 
 # LVS against spice/cdac.spice, extraction, C_T and bit weights at tt
 pex: array
@@ -118,16 +124,18 @@ pytest: $(SETUP) pex layout
 
 # The drawn array alone; then the drawn blocks alone, one after the other on one core (the
 # strongarm's S-curve takes about 7 CPU-minutes), beside the converter's run on the others. Each
-# run's lines are printed together when it ends.
+# run's lines are printed together when it ends. The runs get no MAKEFLAGS: this make's job
+# server would reach the stock OpenROAD flow, which must run its own steps in order.
+NO_MAKEFLAGS := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL
 signoff: $(SETUP) cosim array layout
 	signoff run signoff/cdac.toml
 	$(MAKE) --no-print-directory --output-sync=target -j 2 signoff-blocks signoff-converter
 
 signoff-blocks:
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+	for block in $(BLOCKS); do $(NO_MAKEFLAGS) signoff run signoff/$$block.toml || exit 1; done
 
 signoff-converter:
-	signoff run signoff/scarp_telem.toml
+	$(NO_MAKEFLAGS) signoff run signoff/scarp_telem.toml
 
 test: pytest rtl-test signoff
 
