@@ -4,7 +4,8 @@ Design review: the project's table
 Each finding of the three design reviews (of the plan, 2026-12-24, R1 to R6 and its second
 review's case; of the first cut, 2026-12-25, F1 to F8; of the changed plan, 2026-12-25, G1 to G3; of the built converter, 2026-12-25, H1 to H4),
 its severity, its fix here, the run that covers it and its state. "Row" names a row of the sign-off
-configuration (signoff/scarp_telem.toml or, for the drawn array alone, signoff/cdac.toml), judged by
+configuration (signoff/scarp_telem.toml or, for the drawn array alone, signoff/cdac.toml, and for
+each drawn block around it alone, signoff/BLOCK.toml), judged by
 `signoff run` in CI; "CI run" is the run that the README's Results name, where every row's figure
 stands. Severity: serious (a converter that misses the specification or cannot be judged),
 moderate (a figure or a bench condition that would mislead), minor (house rules, tooling).
@@ -212,3 +213,24 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
        sndr_model_gap_db and the project's goals at ss_cold and ss_hot, CI run; fault
        cdac_bit5_slip against model_dnl_tt
      - met
+   * - The plan's fourth step: the blocks around the array drawn and extracted (the top plate's
+       parasitic, the comparator's kickback and offset paths, the drivers' well diodes and the
+       sampling instant were estimates)
+     - serious
+     - one script a block under layout/ (tgate in gdstk, the others in Magic's Tcl with
+       layout/draw.tcl), the kit's devices from Magic's generator with the netlist's sizes; the
+       strongarm's input pair a cross-coupled quad and its latch pairs in A B B A | B A A B with
+       dummies, the tgate drawn once and placed on both sides, the dac_driver's bits in order with
+       its NMOS in an isolated p-well in a deep n-well and the kit's well diodes in sar_core;
+       each block's configuration (DRC, LVS, extraction, one row); the system benches take the
+       extractions with unit fingers merged; planted fault tests/faults/strongarm_cross_swapped.patch
+     - signoff/tgate.toml, strongarm.toml, sr_latch.toml, clock_buffer.toml and dac_driver.toml
+       (rows tgate_ron, strongarm_noise, latch_delay, strobe_delay, driver_tau) and every row of
+       signoff/scarp_telem.toml on the extractions, CI run of d890ed0
+     - each block SIGNOFF PASS, the fault caught by LVS. What the drawing changed: C_T at ff_hot
+       255.71 to 255.96 Cu (the tgate's b 3.0 fF of wiring, the strongarm's inputs 1.4 fF after
+       the quad; 5.1 fF in the balanced four-unit drawing, a miss, doc/failures.md); the comparator's decision
+       at ss_cold 1.79 to 3.01 ns and its noise at tt 0.57 to 0.44 mV; sndr at tt 49.94 to 50.21 dB;
+       dc_fit_err at ff_cold 0.93 to 0.00 LSB; vdda power 5.3 to 7.5 uW; sndr_corners missed at
+       ss_cold and ss_hot (45.36 and 46.04 dB, signoff/pending) with the held record unchanged; CI's
+       CPU 142.5 to 207.8 minutes, over its 180 (open, doc/failures.md)

@@ -25,93 +25,98 @@ SystemVerilog (ten 20 MHz cycles a conversion). The input common-mode range is 0
 
 ## 1. Results
 
-Every figure below is from one run: `bash .ci/run` on a clean clone of commit 0778949 with an
-empty HOME, 2026-12-25 (`signoff run signoff/scarp_telem.toml`, verdict SIGNOFF OPEN; 21 min 43 s
-on 8 cores, 142.5 CPU-minutes in all). The array is its capacitance-only extraction in every bench;
-the other blocks are their schematics with estimated wire loads, and the power bench runs the
-routed logic at transistor level. The model rows are the real-number model's, its parameters from
-the same corner's and sample's block simulations. The datasheet, doc/datasheet.md, gives every row
-at every corner with its margin.
+Every figure below is from one run: `bash .ci/run` on a clean clone of commit d890ed0 with an
+empty HOME, 2026-12-25 (`signoff run signoff/scarp_telem.toml`, verdict SIGNOFF OPEN; 32 min 50 s
+on 8 cores, 207.8 CPU-minutes in all, over the 180 that CI may spend: see doc/failures.md). The
+array and the blocks around it (tgate, strongarm, sr_latch, clock_buffer, dac_driver) are their
+capacitance-only extractions from the drawn GDS in every bench, the blocks' unit fingers merged;
+bit 1's samplers and the decaps are schematics, the wires between blocks carry estimated loads, and
+the power bench runs the routed logic at transistor level. Each drawn block gives SIGNOFF PASS
+alone (signoff/BLOCK.toml, same run). The model rows are the real-number model's, its parameters
+from the same corner's and sample's block simulations on the extracted blocks. The datasheet,
+doc/datasheet.md, gives every row at every corner with its margin.
 
 The specification's rows and the project's own rows are listed with the worst figure of the run.
 
 | row (limit) | worst figure | where | state |
 |---|---|---|---|
-| dc_fit_err (at most 1 LSB) | 0.930446 LSB | ff_cold, 5 values from 0.00026751 to 0.93045 | met |
-| dc_gain_err (at least -5, at most 5 %) | -0.801904 % | ss_cold, 5 values from -0.8019 to -3.5191e-05 | met |
-| sndr (at least 46 dB) | 49.9428 dB | tt | met |
+| dc_fit_err (at most 1 LSB) | 0.85666 LSB | tt, 5 values from 0.00026751 to 0.85666 | met |
+| dc_gain_err (at least -5, at most 5 %) | -0.657568 % | ss_cold, 5 values from -0.65757 to -3.5191e-05 | met |
+| sndr (at least 46 dB) | 50.2071 dB | tt | met |
 | ripple_shift (at most 1 LSB) | 0 LSB | tt, 5 values from 0 to 0 | met |
-| settle_err (at most 0.25 LSB) | 0.0273067 LSB | ss_hot, 2 values from 0.00512 to 0.027307 | met |
-| power (at most 250 uW) | 74.15681 uW | tt | met |
+| settle_err (at most 0.25 LSB) | 0.0265323 LSB | ss_hot, 2 values from 0.0056533 to 0.026532 | met |
+| power (at most 250 uW) | 76.9833 uW | tt | met |
 | logic_bench (at most 0 failures) | 0 failures | tt | met |
 | flow_violations (at most 0 violations) | 0 violations | tt | met |
 | flow_setup_slack (at least 0 ns) | 0.164 ns | tt | met |
 | flow_hold_slack (at least 0 ns) | 0.167 ns | tt | met |
-| model_dnl (at most 0.5 LSB) | 0.232556 LSB | tt sample 25, 30 values from 0.1476 to 0.23256 | met |
-| model_inl (at most 0.75 LSB) | 0.2375 LSB | tt sample 25, 30 values from 0.14993 to 0.2375 | met |
+| model_dnl (at most 0.5 LSB) | 0.216848 LSB | tt sample 24, 30 values from 0.12679 to 0.21685 | met |
+| model_inl (at most 0.75 LSB) | 0.213126 LSB | tt sample 28, 30 values from 0.14613 to 0.21313 | met |
 | model_missing (at most 0 codes) | 0 codes | tt sample 1, 30 values from 0 to 0 | met |
-| model_spur (at least 55 dB) | 77.1197 dB | ff_hot sample 5, 25 values from 77.12 to 97.688 | met |
+| model_spur (at least 55 dB) | 75.1271 dB | ss_hot sample 5, 25 values from 75.127 to 100.24 | met |
 | rtl_failures (at most 0 failures) | 0 failures | tt | met |
 | cosim_failures (at most 0 failures) | 0 failures | tt | met |
 | aggressor_form (at most 1 %) | 0 % | tt | met |
-| r1_top_plate (at most 256 Cu) | 255.7069 Cu | ff_hot, 5 values from 255.22 to 255.71 | met |
+| r1_top_plate (at most 256 Cu) | 255.9619 Cu | ff_hot, 5 values from 255.41 to 255.96 | met |
 | r2_code244 (at most 1 LSB) | 1 LSB | tt | met |
-| r3_comparator_noise (at most 0.85 mV) | 0.5663 mV | tt | met |
-| r3_comparator_noise_hot (at most 0.85 mV) | 0.673 mV | ss_hot | met |
-| cmp_decision (at most 5 ns) | 1.79032 ns | ss_cold, 2 values from 1.7045 to 1.7903 | met |
+| r3_comparator_noise (at most 0.85 mV) | 0.4432 mV | tt | met |
+| r3_comparator_noise_hot (at most 0.85 mV) | 0.5429 mV | ss_hot | met |
+| cmp_decision (at most 5 ns) | 3.01422 ns | ss_cold, 2 values from 2.7642 to 3.0142 | met |
 | r4_bit_weights (at most 0.1 %) | 0.0289462 % | ff_cold, 5 values from 0.021028 to 0.028946 | met |
 | cdac_unit_sigma (at most 1 %) | 0.1113287 % | tt, sigma of 30 samples | met |
 | cdac_dnl_mid (at least -0.5, at most 0.5 LSB) | -0.03096812 LSB | tt, 3sigma of 30 samples, 2 values from -0.030968 to 0.022112 | met |
-| r5_switch_ron (at most 2000 Ohm) | 1111.04 Ohm | ss_cold, 2 values from 809.26 to 1111 | met |
-| r5_switch_leak (at most 2 nA) | 1.23635 nA | ss_hot, 2 values from 0.050543 to 1.2364 | met |
-| dac_tau (at most 3 ns) | 1.83498 ns | ss_cold, 2 values from 1.7627 to 1.835 | met |
-| sndr_corners (at least 47 dB) | 48.0676 dB | ss_cold, 5 values from 48.068 to 49.943 | met |
-| plate_range (at most 100 mV) | 477.2685 mV | ff_hot, 5 values from 429.6 to 477.27, 5 outside | open (signoff/pending) |
-| net_gain (at most 1) | 0.99888 | ff_hot, 5 values from 0.99336 to 0.99888 | met |
-| dc_fit_offset_pos (at most 1 LSB) | 0.821355 LSB | ff_hot, 2 values from 0.68337 to 0.82135 | met |
-| dc_fit_offset_neg (at most 1 LSB) | 0.798011 LSB | ff_hot, 2 values from 0.59861 to 0.79801 | met |
-| top_plate_range (at least 0 mV) | 298.8804 mV | ss_hot, 5 values from 298.88 to 479.44 | met |
-| cm_fit (at most 1 LSB) | 0.792866 LSB | ff_hot, 3 values from 0.57951 to 0.79287 | met |
+| r5_switch_ron (at most 2000 Ohm) | 1120.48 Ohm | ss_cold, 2 values from 811.47 to 1120.5 | met |
+| r5_switch_leak (at most 2 nA) | 1.21874 nA | ss_hot, 2 values from 0.053872 to 1.2187 | met |
+| dac_tau (at most 3 ns) | 1.83989 ns | ss_cold, 2 values from 1.7655 to 1.8399 | met |
+| sndr_corners (at least 47 dB) | 45.3628 dB | ss_cold, 5 values from 45.363 to 50.207, 2 outside | open (signoff/pending) |
+| plate_range (at most 100 mV) | 468.5441 mV | tt, 5 values from 426.09 to 468.54, 5 outside | open (signoff/pending) |
+| net_gain (at most 1) | 0.999734 | ff_hot, 5 values from 0.99405 to 0.99973 | met |
+| dc_fit_offset_pos (at most 1 LSB) | 0.766348 LSB | ff_hot, 2 values from 0.71398 to 0.76635 | met |
+| dc_fit_offset_neg (at most 1 LSB) | 0.846041 LSB | ff_hot, 2 values from 0.62793 to 0.84604 | met |
+| top_plate_range (at least 0 mV) | 300.1938 mV | ss_hot, 5 values from 300.19 to 483.3 | met |
+| cm_fit (at most 1 LSB) | 0.687258 LSB | ss_cold, 3 values from 0.00015271 to 0.68726 | met |
 | cm_over (at most 0 conversions) | 0 conversions | ss_cold, 3 values from 0 to 0 | met |
-| model_dnl_tt (at most 0.5 LSB) | 0.183122 LSB | tt | met |
-| model_sndr32_samples_tt (at least 46 dB) | 49.061 dB | tt sample 16, 30 values from 49.061 to 50.792 | met |
-| model_sndr32_samples (at least 46 dB) | 44.4873 dB | ss_cold sample 1, 25 values from 44.487 to 50.792, 4 outside | open (signoff/pending) |
-| sndr_offset_pos (at least 47 dB) | 51.1619 dB | ff_hot | met |
-| sndr_offset_neg (at least 47 dB) | 49.964 dB | ff_hot | met |
-| offset, stretch (at most 2 LSB) | 1.1875 LSB | tt sample 13, 30 values from 0.0625 to 1.1875 | met |
-| model_sndr_slow, stretch (at least 47 dB) | 49.1974 dB | ss_cold, 2 values from 49.197 to 49.35 | met |
-| model_sndr32, stretch (no limit) | 49.3145 dB | tt | printed |
-| r2_quiet_sndr, stretch (no limit) | 49.9428 dB | tt | printed |
-| r6_sample_delay, stretch (no limit) | 1.0237 ns | tt | printed |
-| sndr_ss_cold, stretch (no limit) | 48.0676 dB | ss_cold | printed |
-| sndr_ss_hot, stretch (no limit) | 48.2387 dB | ss_hot | printed |
-| model_sndr32_ss_cold, stretch (no limit) | 48.0676 dB | ss_cold | printed |
-| model_sndr32_ss_hot, stretch (no limit) | 48.5184 dB | ss_hot | printed |
-| nyq_sndr_ss_cold, stretch (no limit) | 39.9023 dB | ss_cold | printed |
+| model_dnl_tt (at most 0.5 LSB) | 0.220514 LSB | tt | met |
+| model_sndr32_samples_tt (at least 46 dB) | 48.9466 dB | tt sample 23, 30 values from 48.947 to 50.852 | met |
+| model_sndr32_samples (at least 46 dB) | 44.9144 dB | ss_cold sample 2, 25 values from 44.914 to 50.924, 3 outside | open (signoff/pending) |
+| sndr_offset_pos (at least 47 dB) | 50.1348 dB | ff_hot | met |
+| sndr_offset_neg (at least 47 dB) | 50.1348 dB | ff_hot | met |
+| offset, stretch (at most 2 LSB) | 1.5625 LSB | tt sample 23, 30 values from 0.0625 to 1.5625 | met |
+| model_sndr_slow, stretch (at least 47 dB) | 49.2059 dB | ss_cold, 2 values from 49.206 to 49.452 | met |
+| model_sndr32, stretch (no limit) | 50.2071 dB | tt | printed |
+| r2_quiet_sndr, stretch (no limit) | 50.2071 dB | tt | printed |
+| r6_sample_delay, stretch (no limit) | 1.0428 ns | tt | printed |
+| sndr_ss_cold, stretch (no limit) | 45.3628 dB | ss_cold | printed |
+| sndr_ss_hot, stretch (no limit) | 46.036 dB | ss_hot | printed |
+| model_sndr32_ss_cold, stretch (no limit) | 47.0889 dB | ss_cold | printed |
+| model_sndr32_ss_hot, stretch (no limit) | 46.3585 dB | ss_hot | printed |
+| nyq_sndr_ss_cold, stretch (no limit) | 40.4307 dB | ss_cold | printed |
 | model_nyq_sndr_ss_cold, stretch (no limit) | 39.4758 dB | ss_cold | printed |
-| goal sndr_model_gap_db | 0.6283 (at most 1.5) |  | met |
+| goal sndr_model_gap_db | 0 (at most 1.5) |  | met |
 | goal r2_sndr_gap_db | 0 (at most 0.5) |  | met |
-| goal model_gap_ss_cold_db | 0 (at most 1.5) |  | met |
-| goal model_gap_ss_hot_db | 0.2797 (at most 1.5) |  | met |
-| goal model_nyq_gap_ss_cold_db | 0.4265 (at most 1.5) |  | met |
+| goal model_gap_ss_cold_db | 1.7261 (at most 1.5) |  | open (signoff/pending) |
+| goal model_gap_ss_hot_db | 0.3225 (at most 1.5) |  | met |
+| goal model_nyq_gap_ss_cold_db | 0.9549 (at most 1.5) |  | met |
 
 The sndr record at each corner (row sndr_corners, at least 47 dB), with the same run's other
 figures, is given below.
 
 | corner | SNDR (dB) | SFDR (dB) | ENOB | HD3 (dBc, budget -52) | plate excursion (mV) | dc_fit_err (LSB) | gain error (%) | C_T (Cu) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 49.94 | 56.59 | 8.00 | -58.7 | 470 | 0.74 | -0.38 | 255.40 |
-| ss_cold | 48.07 | 49.90 | 7.69 | -49.9 | 451 | 0.65 | -0.80 | 255.22 |
-| ss_hot | 48.24 | 50.97 | 7.72 | -51.0 | 430 | 0.54 | -0.71 | 255.33 |
-| ff_cold | 48.18 | 53.97 | 7.71 | -59.3 | 473 | 0.93 | -0.05 | 255.60 |
-| ff_hot | 48.69 | 53.29 | 7.80 | -62.5 | 477 | 0.00 | -0.00 | 255.71 |
+| tt | 50.21 | 53.04 | 8.05 | -61.7 | 469 | 0.86 | -0.19 | 255.62 |
+| ss_cold | 45.36 | 48.01 | 7.24 | -48.0 | 450 | 0.63 | -0.66 | 255.41 |
+| ss_hot | 46.04 | 51.13 | 7.35 | -51.1 | 426 | 0.57 | -0.49 | 255.52 |
+| ff_cold | 49.74 | 51.29 | 7.97 | -66.5 | 452 | 0.00 | -0.00 | 255.85 |
+| ff_hot | 49.74 | 51.29 | 7.97 | -66.5 | 457 | 0.00 | -0.00 | 255.96 |
 
-Other figures of the same run: power 74.2 uW at tt (vdda 5.3, vddd 30.7, vref 38.2 uW); the quiet
-sndr record (no aggressor) 49.94 dB at tt; sampling instant 1.02 ns after the clock's falling edge
-at tt; comparator noise 0.57 mV at tt and 0.67 mV at ss_hot against the 0.85 mV injected; net gain
-of the sampling network 0.9934 (ss_cold) to 0.9989 (ff_hot). The sndr records have 0 to 2 samples
-at code 0 or 255 (2 at ff_hot). The largest source resistance is in doc/rsource.md and the crossed
-corners in doc/crossings.md (`make crossings` of 1903585, the same circuit), each with its own run.
+Other figures of the same run: power 77.0 uW at tt (vdda 7.5, vddd 31.0, vref 38.5 uW); the quiet
+sndr record (no aggressor) 50.21 dB at tt; sampling instant 1.04 ns after the clock's falling edge
+at tt; comparator noise 0.44 mV at tt and 0.54 mV at ss_hot against the 0.85 mV injected; net gain
+of the sampling network 0.9940 (ss_cold) to 0.9997 (ff_hot). The sndr records have 0 to 4 samples
+at code 0 or 255 (4 at ff_cold and ff_hot, whose 32 codes are the same). The two slow corners'
+records miss the project's 47 dB (signoff/pending): the held record without a quantiser is as before
+(track bench), and the drawing moved the record's codes (doc/failures.md). The largest source
+resistance is in doc/rsource.md and the crossed corners in doc/crossings.md, each with its own run.
 
 ## 2. Commands
 
@@ -142,7 +147,7 @@ The other targets are listed in the table below.
 | `make cosim`, `make rtl-test`, `make synth` | the SAR logic as a d_cosim library (Verilator), its RTL bench (Icarus), its synthesis alone (Yosys, OpenSTA) |
 | `make flow` | the SAR logic through the stock OpenROAD flow (slow and fast corners, 5 % derate); writes the routed netlist to spice/sar_logic_cells.spice |
 | `make array`, `make pex` | the drawn CDAC's GDS and Magic's DRC; the netgen match and capacitance-only extraction through `signoff extract`, with C_T and the bit weights at tt |
-| `make layout` | the drawn blocks around the array (tgate, strongarm, sr_latch, clock_buffer, dac_driver): each block's GDS in build/layout/ from its script, the kit's devices placed by Magic's device generator with the netlist's sizes, and Magic's full-rule DRC on each |
+| `make layout` | the drawn blocks around the array (tgate, strongarm, sr_latch, clock_buffer, dac_driver): each block's GDS in build/layout/ from its script, the kit's devices placed by Magic's device generator with the netlist's sizes, Magic's full-rule DRC on each, and each block's extraction through `signoff extract` with its unit fingers merged (build/extracted/BLOCK.merged.spice, layout/merge_parallel.py), which the system benches simulate |
 | `make crossings [JOBS=N]` | the blocks' benches and the whole converter's dcl and cm_range_stated (the stated common-mode range's ends) benches at the crossed corners of crossings/crossings.toml, N runs at once (2 unless given), judged by the project's rows (dc_fit_err, dc_gain_err, cm_fit and cm_over among them) and written to doc/crossings.md; a missed row is listed there and printed, and only a run that measured nothing makes it exit 1 (outside CI) |
 | `make rsource` | the largest source resistance at the slow corners, written to doc/rsource.md (outside CI) |
 

@@ -298,6 +298,53 @@ signoff/BLOCK.toml` (the kit's KLayout deck, the LVS match and the extraction) w
   dac_driver script, which draws its NMOS with one finger only, stopped with "nf = 1.0 is not
   drawn". Fix: the reader returns nf as a whole number.
 
+- **The input pair at a quarter of its width could not be drawn as the quad** (the planted fault of
+  design review R3): two units of 0.35 um are under the kit's 0.42 um, the generator drew 0.42 um
+  each, and the LVS found W = 0.84 against 0.7. Fix: the fault takes the pair to 0.3 of its width,
+  0.84 um, the narrowest quad that the kit draws (fault comparator_pair_narrow).
+- **The drivers_on_vss fault's patch no longer applied** once sar_core held the drivers' well
+  diodes. Fix: the patch regenerated; the p-well diodes move to the low side with the drivers.
+- **The blocks' PNG drew the tgate at a fifth of its size**: KLayout read gdstk's 5 nm file and
+  then Magic's 1 nm files into one layout, and the second read rescaled the first. Fix: each file
+  is read into its own layout and copied across (layout/plot.py).
+- **The stock flow stopped inside `make test`** ("No rule to make target ... 2_1_floorplan.sdc",
+  CI run of bc73d7f): the converter's sign-off ran under a `make -j 2` beside the blocks' runs,
+  and that make's job server reached the flow's own make. Fix: both runs start without MAKEFLAGS.
+- **The drawn blocks doubled CI's CPU** (297.7 CPU-minutes, 49 min 23 s on 8 cores, CI run of
+  bc73d7f, against 142.5 for 0778949). sndr at tt took 20.7 CPU-seconds a simulated microsecond
+  in that run; in trial runs side by side (signoff sim, sndr at tt), 11.4 with only the array
+  extracted, 13.9 with the strongarm drawn as well and 11.2 with its units merged, 13.9 with the
+  dac_driver drawn. The strongarm's cost was its 26 drawn devices against the schematic's 11
+  (units and tied dummies); the dac_driver's did not fall with its input couplings, its couplings
+  under 50 aF or its substrate tie removed, nor with its fingers merged (13.4 to 13.8). Fix: the
+  system benches take each block's extraction with its parallel units merged into one instance
+  (m and the kit's mult, so mismatch averages as over the units) and its tied dummies dropped
+  (layout/merge_parallel.py, make layout): the same codes at tt and ss_cold, 13.4 CPU-seconds a
+  simulated microsecond at tt. CI then took 207.8 CPU-minutes and 32 min 50 s (CI run of
+  d890ed0), still over its 180: open in signoff/pending (ci_cpu_budget), with the dac_driver's
+  share not yet explained.
+- **sndr_corners fell below 47 dB at ss_cold and ss_hot with the blocks drawn** (45.36 and
+  46.04 dB against 48.07 and 48.24 on the schematics; CI run of bc73d7f). The held record of the
+  track bench, without a quantiser, is unchanged at ss_cold (HD3 -49.2 dBc), and at tt the
+  drawn tgate alone moves the record's codes as the full set does (50.21 against 49.94 dB): the
+  drawing moved the 32 codes, and at the slow corners the record's figure depends on where its
+  inputs fall among the code levels (design review H3), already seen over the model's five
+  samples there (44.49 to 48.07 dB). Not fixed here: the row is in signoff/pending with the
+  linearity work of the slow corners (three attempts on the switch under model_sndr32_samples).
+
+- **Rows that moved once the blocks were drawn** (CI run of d890ed0 against 0778949), besides
+  r1_top_plate and sndr_corners above: cmp_decision at ss_cold 1.79 to 3.01 ns (limit 5): the
+  drawn strongarm's outputs carry 9.5 fF of wiring each besides its units' diffusions, so it
+  regenerates more slowly (the balanced four-unit drawing alone: 2.36 against 1.40 ns at tt on
+  the comparator bench). r3_comparator_noise at tt 0.57 to 0.44 mV and at ss_hot 0.67 to
+  0.54 mV: most likely the same added capacitance lengthening the integration before the latch
+  fires, which the S-curve averages over; no run isolated it. sndr at tt 49.94 to 50.21 dB and
+  dc_fit_err at ff_cold 0.93 to 0.00 LSB: the 32 and 64 conversions' codes moved with the drawn
+  tgate and drivers (the stray code 210 of the ff_cold record no longer appears; its cause was not
+  analysed here). vdda power 5.3 to 7.5 uW: the drawn clock buffer's and strongarm's wiring.
+  offset (stretch) 1.19 to 1.56 LSB worst of 30 samples, under its 2 LSB. Every other row within
+  a few per cent of its earlier figure.
+
 ## System benches
 
 - **`.if` in a deck broke the kit's models.** Cause: with `.if` in the netlist, ngspice evaluated
