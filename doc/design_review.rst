@@ -163,8 +163,9 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
        crossed corners (``make crossings``, doc/crossings.md); the sign-off's cm_fit and cm_over
        at 0.7 and 1.0 V, CI run
      - met at the stated range: dc_fit_err at most 0.93 LSB, cm_fit at most 0.79 LSB and cm_over 0
-       at all ten crossed corners (``make crossings`` of 1903585); r5_switch_leak stays missed at
-       ff_hot_lv and fs_hot (101 and 303 nA, signoff/pending, three tries in doc/failures.md)
+       at all ten crossed corners (``make crossings`` of d890ed0, blocks drawn; the same bounds on
+       the schematics, 1903585); r5_switch_leak stays missed at ff_hot_lv and fs_hot (103 and
+       311 nA, signoff/pending, three tries in doc/failures.md)
    * - H2: the held gain above 1 at ff leaves no room for the comparator's offset
      - serious
      - bit 1's bottom plates follow the input while tracking (spice/bit1_sampler.spice), so the
@@ -226,7 +227,10 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
        extractions with unit fingers merged; planted fault tests/faults/strongarm_cross_swapped.patch
      - signoff/tgate.toml, strongarm.toml, sr_latch.toml, clock_buffer.toml and dac_driver.toml
        (rows tgate_ron, strongarm_noise, latch_delay, strobe_delay, driver_tau) and every row of
-       signoff/scarp_telem.toml on the extractions, CI run of d890ed0
+       signoff/scarp_telem.toml on the extractions, CI run of d890ed0; the README's targets on a
+       fresh clone of d890ed0 (``make tran`` 50.21 dB, ``make tran CORNER=ss TEMP=0 VDD=1.62``
+       45.36 dB, ``make fft N=4096``, ``pex``, ``layout``, ``rtl-test``, ``synth``, ``flow``,
+       ``size``, ``rsource`` and ``crossings JOBS=6``, each exit 0)
      - each block SIGNOFF PASS, the fault caught by LVS. What the drawing changed: C_T at ff_hot
        255.71 to 255.96 Cu (the tgate's b 3.0 fF of wiring, the strongarm's inputs 1.4 fF after
        the quad; 5.1 fF in the balanced four-unit drawing, a miss, doc/failures.md); the comparator's decision

@@ -388,11 +388,11 @@ The input common-mode range is 0.7 V to the lesser of 1.0 V and vdda - 0.72 V, s
 1.62 V and 0.7 to 1.0 V from 1.72 V up. Above it the top input comes within 0.12 V of vdda, and
 at 105 C a fast lvt PMOS, open with its gate on vdda, leaks into the held plate (183 nA at fs,
 1.62 V and 105 C with the input at vdda - 0.12 V, scratch deck; design review H1). At 0.7 and
-1.0 V every code converts within 0.79 LSB of one line and over-range inputs read 0 or 255
+1.0 V every code converts within 0.69 LSB of one line and over-range inputs read 0 or 255
 at ss_cold, ss_hot and ff_hot (rows cm_fit and cm_over, CI run). At the ends of the stated range
 the same holds at every crossed corner, fs_hot, ff_hot_lv and sf_hot at 1.62 V included, and the
 DC records of dc_fit_err and dc_gain_err are met there too (doc/crossings.md, `make crossings`
-of 1903585). The source resistance on each input pin must be at most 1364 Ohm (ss_hot)
+of d890ed0, blocks drawn). The source resistance on each input pin must be at most 1364 Ohm (ss_hot)
 (doc/rsource.md, `make rsource` of d890ed0).
 
 Power at 2 MS/s at tt is given by supply in the table below (CI run, row power). The SAR logic is

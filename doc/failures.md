@@ -315,8 +315,11 @@ signoff/BLOCK.toml` (the kit's KLayout deck, the LVS match and the extraction) w
   in that run; in trial runs side by side (signoff sim, sndr at tt), 11.4 with only the array
   extracted, 13.9 with the strongarm drawn as well and 11.2 with its units merged, 13.9 with the
   dac_driver drawn. The strongarm's cost was its 26 drawn devices against the schematic's 11
-  (units and tied dummies); the dac_driver's did not fall with its input couplings, its couplings
-  under 50 aF or its substrate tie removed, nor with its fingers merged (13.4 to 13.8). Fix: the
+  (units and tied dummies). The dac_driver's is its capacitance, not its devices: the schematic's
+  devices with the extracted capacitors gave 13.1, and no one group of capacitors explains it
+  (without its input couplings 13.7, without those under 50 aF 13.8, without the couplings
+  between outputs 13.7, the substrate tie moved 13.7, without the p-well's vref-vrefn capacitance
+  12.8, its fingers merged 13.4). Fix: the
   system benches take each block's extraction with its parallel units merged into one instance
   (m and the kit's mult, so mismatch averages as over the units) and its tied dummies dropped
   (layout/merge_parallel.py, make layout): the same codes at tt and ss_cold, 13.4 CPU-seconds a
