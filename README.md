@@ -182,7 +182,8 @@ signoff/pending, the open items that CI prints.
 - `layout/`: the CDAC's generator (gdstk); one script a block around the array (Magic's device
   generator places the kit's devices, the wires are drawn by hand: tgate.py with gdstk through
   kit.py, the others in Magic's Tcl with the shared helpers of draw.tcl and the netlist reader
-  netlist.tcl); the DRC script and the PNG plots.
+  netlist.tcl); merge_parallel.py, which merges the unit fingers of each block's extraction for
+  the system benches; the DRC script and the PNG plots.
 - `benches/`: plain ngspice decks, one a row or finding, with the specification's test equipment
   (package, aggressor, the system frame) and their post scripts.
 - `scarp/`: the measurement code (coherent FFT, code density, best-fit line), tested in `tests/`;
