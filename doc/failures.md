@@ -324,7 +324,8 @@ signoff/BLOCK.toml` (the kit's KLayout deck, the LVS match and the extraction) w
   (m and the kit's mult, so mismatch averages as over the units) and its tied dummies dropped
   (layout/merge_parallel.py, make layout): the same codes at tt and ss_cold, 13.4 CPU-seconds a
   simulated microsecond at tt. CI then took 207.8 CPU-minutes and 32 min 50 s (CI run of
-  d890ed0), still over its 180: open in signoff/pending (ci_cpu_budget), with the dac_driver's
+  d890ed0; 241.3 and 37 min 6 s for cfc2693, the same circuit), still over its 180: open in
+  signoff/pending (ci_cpu_budget), with the dac_driver's
   share not yet explained.
 - **sndr_corners fell below 47 dB at ss_cold and ss_hot with the blocks drawn** (45.36 and
   46.04 dB against 48.07 and 48.24 on the schematics; CI run of bc73d7f). The held record of the
