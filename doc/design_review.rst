@@ -237,4 +237,4 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
        at ss_cold 1.79 to 3.01 ns and its noise at tt 0.57 to 0.44 mV; sndr at tt 49.94 to 50.21 dB;
        dc_fit_err at ff_cold 0.93 to 0.00 LSB; vdda power 5.3 to 7.5 uW; sndr_corners missed at
        ss_cold and ss_hot (45.36 and 46.04 dB, signoff/pending) with the held record unchanged; CI's
-       CPU 142.5 to 207.8 minutes, over its 180 (open, doc/failures.md)
+       CPU 142.5 to 207.8 minutes (241.3 on a second run, cfc2693), over its 180 (open, doc/failures.md)
