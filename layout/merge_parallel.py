@@ -26,8 +26,7 @@ SIDES = (("ad", "as"), ("pd", "ps"))
 
 
 def merge(lines):
-    devices = {}            # key -> [first (d, g, s, b, model), list of aligned parameter dicts]
-    order = []
+    devices = {}            # key -> [first (d, g, s, b, model), list of aligned parameter dicts], in netlist order
     rest = []
     for line in lines:
         if not line.startswith("X"):
@@ -41,7 +40,6 @@ def merge(lines):
         key = (frozenset((d, s)), g, b, model, params["w"], params["l"])
         if key not in devices:
             devices[key] = [(d, g, s, b, model), []]
-            order.append(key)
         first = devices[key][0]
         if (d, s) != (first[0], first[2]):
             for a, c in SIDES:
@@ -49,8 +47,7 @@ def merge(lines):
         devices[key][1].append(params)
 
     merged = []
-    for n, key in enumerate(order):
-        (d, g, s, b, model), units = devices[key]
+    for n, (key, ((d, g, s, b, model), units)) in enumerate(devices.items()):
         count = len(units)
         mean = {name: sum(float(unit[name]) for unit in units) / count for name in ("ad", "as", "pd", "ps")}
         merged.append(f"X{n} {d} {g} {s} {b} {model} ad={mean['ad']:.6g} pd={mean['pd']:.6g} "
@@ -60,7 +57,7 @@ def merge(lines):
         out.append(line)
         if line.lower().startswith(".subckt"):
             out.extend(merged)
-    return out, sum(len(devices[key][1]) for key in order), len(merged)
+    return out, sum(len(units) for _, units in devices.values()), len(merged)
 
 
 def main():
