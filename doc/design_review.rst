@@ -238,3 +238,8 @@ moderate (a figure or a bench condition that would mislead), minor (house rules,
        dc_fit_err at ff_cold 0.93 to 0.00 LSB; vdda power 5.3 to 7.5 uW; sndr_corners missed at
        ss_cold and ss_hot (45.36 and 46.04 dB, signoff/pending) with the held record unchanged; CI's
        CPU 142.5 to 207.8 minutes (241.3 on a second run, cfc2693), over its 180 (open, doc/failures.md)
+   * - Documents: power leaves out the logic cells' capacitance; reset after power-up unstated
+     - moderate
+     - datasheet and README: the vddd figure is low; rst_n required after power-up and supply dips
+     - documents only, no run
+     - closed

@@ -109,9 +109,9 @@ figures, is given below.
 | ff_cold | 49.74 | 51.29 | 7.97 | -66.5 | 452 | 0.00 | -0.00 | 255.85 |
 | ff_hot | 49.74 | 51.29 | 7.97 | -66.5 | 457 | 0.00 | -0.00 | 255.96 |
 
-Other figures of the same run: power 77.0 uW at tt (vdda 7.5, vddd 31.0, vref 38.5 uW); the quiet
-sndr record (no aggressor) 50.21 dB at tt; sampling instant 1.04 ns after the clock's falling edge
-at tt; comparator noise 0.44 mV at tt and 0.54 mV at ss_hot against the 0.85 mV injected; net gain
+Other figures of the same run: power 77.0 uW at tt (vdda 7.5, vddd 31.0, vref 38.5 uW; the logic's
+cells without junctions or wiring, so low); the quiet sndr record (no aggressor) 50.21 dB at tt;
+sampling instant 1.04 ns after the clock's falling edge at tt; comparator noise 0.44 mV at tt and 0.54 mV at ss_hot against the 0.85 mV injected; net gain
 of the sampling network 0.9940 (ss_cold) to 0.9997 (ff_hot). The sndr records have 0 to 4 samples
 at code 0 or 255 (4 at ff_cold and ff_hot, whose 32 codes are the same). The two slow corners'
 records miss the project's 47 dB (signoff/pending): the held record without a quantiser is as before

@@ -28,7 +28,7 @@ The main figures are listed below, at the typical corner unless a corner is name
 | SNDR at every corner, same record | 45.36 (ss_cold) to 50.21 dB (the project's limit 47, missed at ss_cold and ss_hot: signoff/pending) | CI run, row sndr_corners |
 | DNL, INL (model, 30 mismatch samples) | 0.22 LSB, 0.21 LSB | CI run, rows model_dnl, model_inl |
 | supply-ripple spur (model, 5 samples a corner) | 75.1 dB below full scale (limit 55) | CI run, row model_spur |
-| power at 2 MS/s | 77.0 uW (limit 250) | CI run, row power |
+| power at 2 MS/s | 77.0 uW (limit 250; the logic's cells without junctions or wiring, so low) | CI run, row power |
 | untrimmed offset (30 mismatch samples) | 1.56 LSB worst (limit 2) | CI run, row offset |
 | input common-mode range | 0.7 V to the lesser of 1.0 V and vdda - 0.72 V (0.7 to 0.9 V at 1.62 V) | CI run, rows cm_fit and cm_over; doc/crossings.md (`make crossings`) |
 | largest source resistance | 1364 Ohm (ss_hot) | doc/rsource.md (`make rsource` of d890ed0, blocks drawn) |
@@ -73,7 +73,7 @@ The product top's pins are listed in the table below.
 | vref | analog in | reference, 1.2 V above vrefn; the DAC's "1" level |
 | vrefn | analog in | the reference's return; the DAC's "0" level and the array's dummies |
 | clk | in | 20 MHz clock, 50 % duty, vddd levels |
-| rst_n | in | asynchronous reset, active low |
+| rst_n | in | asynchronous reset, active low, required after power-up |
 | dout[7:0] | out | conversion result, offset binary |
 | valid | out | high for the 50 ns in which a new result is first presented |
 | vdda | supply | analog supply, 1.62 to 1.98 V |
@@ -93,8 +93,10 @@ enters DONE, dout loads and valid rises for one period; dout then holds for the 
 conversion.
 
 rst_n low sets SAMPLE at once, with the switches tracking, valid low and dout zero. rst_n must be
-released while clk is high. The first falling edge after the release is the first sampling
-instant, and its result appears 400 ns later.
+held low until both supplies are up and asserted again after any supply dip, because only reset
+puts the one-hot state register in a legal state; without it the converter may never sample.
+rst_n must be released while clk is high. The first falling edge after the release is the first
+sampling instant, and its result appears 400 ns later.
 
 Timing of the logic is listed in the table below, from the OpenROAD flow's routed netlist with a
 5 % derate (CI run, bench flow).
@@ -396,7 +398,8 @@ of d890ed0, blocks drawn). The source resistance on each input pin must be at mo
 (doc/rsource.md, `make rsource` of d890ed0).
 
 Power at 2 MS/s at tt is given by supply in the table below (CI run, row power). The SAR logic is
-its routed netlist at transistor level.
+its routed netlist at transistor level, on the kit's cell netlists, which carry no junction areas,
+cell wiring or routed wires, so the vddd figure leaves out that capacitance and is low.
 
 | supply | what it feeds | power |
 |---|---|---|
