@@ -111,12 +111,13 @@ figures, is given below.
 
 Other figures of the same run: power 77.0 uW at tt (vdda 7.5, vddd 31.0, vref 38.5 uW; the logic's
 cells without junctions or wiring, so low); the quiet sndr record (no aggressor) 50.21 dB at tt;
-sampling instant 1.04 ns after the clock's falling edge at tt; comparator noise 0.44 mV at tt and 0.54 mV at ss_hot against the 0.85 mV injected; net gain
-of the sampling network 0.9940 (ss_cold) to 0.9997 (ff_hot). The sndr records have 0 to 4 samples
-at code 0 or 255 (4 at ff_cold and ff_hot, whose 32 codes are the same). The two slow corners'
-records miss the project's 47 dB (signoff/pending): the held record without a quantiser is as before
-(track bench), and the drawing moved the record's codes (doc/failures.md). The largest source
-resistance is in doc/rsource.md and the crossed corners in doc/crossings.md, each with its own run.
+sampling instant 1.04 ns after the clock's falling edge at tt; comparator noise 0.44 mV at tt and
+0.54 mV at ss_hot against the 0.85 mV injected; net gain of the sampling network 0.9940 (ss_cold) to
+0.9997 (ff_hot). The sndr records have 0 to 4 samples at code 0 or 255 (4 at ff_cold and ff_hot,
+whose 32 codes are the same). The two slow corners' records miss the project's 47 dB
+(signoff/pending): the held record without a quantiser is as before (track bench), and the drawing
+moved the record's codes (doc/failures.md). The largest source resistance is in doc/rsource.md and
+the crossed corners in doc/crossings.md, each with its own run.
 
 ## 2. Commands
 
